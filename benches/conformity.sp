@@ -1,0 +1,97 @@
+* Column conformity and swing
+.include $ROOT/benches/rowlines.inc
+.include $ROOT/cells/core.spice
+.include $ROOT/cells/column.spice
+
+* Slot and read timing
+.param tcyc=100n tslot={512*tcyc} tfirst=20u tlen={16*tcyc}
+.param tread={tfirst+16*tslot+2048*tcyc+1000u}
+.param tstop={tread+16*tlen+1u}
+.csparam tread={tread}
+.csparam tlen={tlen}
+.csparam tstop={tstop}
+
+* Log node start, settled to an estimated log law
+.param slope=0.072 pd1n=0.47
+.func pdstart(current) {pd1n-slope*log10(current/1n)}
+.func light(row) {10p*pwr(10, 4*row/15)}
+
+* Supply, bias current and sampling load
+vdd VDD 0 pwl(0 0 10u {vdd})
+ibias VDD IBIAS 5u
+xload OUT 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
+
+xcolumn VDD 0 IBIAS OUT
++ PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
++ CALG0 CALG1 CALG2 CALG3 CALG4 CALG5 CALG6 CALG7 CALG8 CALG9 CALG10 CALG11 CALG12 CALG13 CALG14 CALG15
++ CALD0 CALD1 CALD2 CALD3 CALD4 CALD5 CALD6 CALD7 CALD8 CALD9 CALD10 CALD11 CALD12 CALD13 CALD14 CALD15
++ CALS0 CALS1 CALS2 CALS3 CALS4 CALS5 CALS6 CALS7 CALS8 CALS9 CALS10 CALS11 CALS12 CALS13 CALS14 CALS15
++ CALSB0 CALSB1 CALSB2 CALSB3 CALSB4 CALSB5 CALSB6 CALSB7 CALSB8 CALSB9 CALSB10 CALSB11 CALSB12 CALSB13 CALSB14 CALSB15
++ column
+
+* Light on each row, darkest on row 0, calibrated first
+xphoto0 PD0 0 photodiode current={light(0)}
+xphoto1 PD1 0 photodiode current={light(1)}
+xphoto2 PD2 0 photodiode current={light(2)}
+xphoto3 PD3 0 photodiode current={light(3)}
+xphoto4 PD4 0 photodiode current={light(4)}
+xphoto5 PD5 0 photodiode current={light(5)}
+xphoto6 PD6 0 photodiode current={light(6)}
+xphoto7 PD7 0 photodiode current={light(7)}
+xphoto8 PD8 0 photodiode current={light(8)}
+xphoto9 PD9 0 photodiode current={light(9)}
+xphoto10 PD10 0 photodiode current={light(10)}
+xphoto11 PD11 0 photodiode current={light(11)}
+xphoto12 PD12 0 photodiode current={light(12)}
+xphoto13 PD13 0 photodiode current={light(13)}
+xphoto14 PD14 0 photodiode current={light(14)}
+xphoto15 PD15 0 photodiode current={light(15)}
+.ic v(PD0)={pdstart(light(0))} v(PD1)={pdstart(light(1))} v(PD2)={pdstart(light(2))} v(PD3)={pdstart(light(3))}
+.ic v(PD4)={pdstart(light(4))} v(PD5)={pdstart(light(5))} v(PD6)={pdstart(light(6))} v(PD7)={pdstart(light(7))}
+.ic v(PD8)={pdstart(light(8))} v(PD9)={pdstart(light(9))} v(PD10)={pdstart(light(10))} v(PD11)={pdstart(light(11))}
+.ic v(PD12)={pdstart(light(12))} v(PD13)={pdstart(light(13))} v(PD14)={pdstart(light(14))} v(PD15)={pdstart(light(15))}
+
+* Calibrate every row in turn, then read them in order
+xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tlen}
+xrow1 SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 rowlines tcal={tfirst+1*tslot} tread={tread+1*tlen}
+xrow2 SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 rowlines tcal={tfirst+2*tslot} tread={tread+2*tlen}
+xrow3 SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 rowlines tcal={tfirst+3*tslot} tread={tread+3*tlen}
+xrow4 SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 rowlines tcal={tfirst+4*tslot} tread={tread+4*tlen}
+xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 rowlines tcal={tfirst+5*tslot} tread={tread+5*tlen}
+xrow6 SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 rowlines tcal={tfirst+6*tslot} tread={tread+6*tlen}
+xrow7 SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 rowlines tcal={tfirst+7*tslot} tread={tread+7*tlen}
+xrow8 SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 rowlines tcal={tfirst+8*tslot} tread={tread+8*tlen}
+xrow9 SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 rowlines tcal={tfirst+9*tslot} tread={tread+9*tlen}
+xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 rowlines tcal={tfirst+10*tslot} tread={tread+10*tlen}
+xrow11 SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 rowlines tcal={tfirst+11*tslot} tread={tread+11*tlen}
+xrow12 SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 rowlines tcal={tfirst+12*tslot} tread={tread+12*tlen}
+xrow13 SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 rowlines tcal={tfirst+13*tslot} tread={tread+13*tlen}
+xrow14 SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 rowlines tcal={tfirst+14*tslot} tread={tread+14*tlen}
+xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 rowlines tcal={tfirst+15*tslot} tread={tread+15*tlen}
+
+.control
+set num_threads=1
+save v(OUT) v(xcolumn.xcore.xpixel15.ms) v(xcolumn.vref)
+tran 0.1u $&tstop 0 2u
+
+* Sample each row 1.5 us after its select
+let sampled = vector(16)
+let row = 0
+while row < 16
+  let tsample = tread + row*tlen + 1.5u
+  meas tran vsample find v(OUT) at=$&tsample
+  let sampled[row] = vsample
+  let row = row + 1
+end
+wrdata conformity.dat sampled
+
+* Check the bright row's load source at the end of its slot
+let tslotend = 20u + 15*51.2u + 482*100n
+meas tran ms_end find v(xcolumn.xcore.xpixel15.ms) at=$&tslotend
+meas tran vref_end find v(xcolumn.vref) at=$&tslotend
+let ms_vref_mv = (ms_end - vref_end)*1000
+print ms_vref_mv
+.endc
+.end

@@ -1,0 +1,100 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Self-calibrating log pixel} 0 -760 0 0 0.5 0.5 {}
+T {Log load. W/L 16 keeps it near IC 0.015 at 100 nA,
+so the log law holds to the top decade} -60 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=ML L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=D}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=G}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=MS}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VSS}
+T {Gate store, inversion mode, 20 um2 for about 150 fF} 140 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=CG L=4 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -430 0 1 {name=l5 lab=VSS}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l6 lab=G}
+C {devices/lab_pin.sym} 220 -370 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 220 -400 0 1 {name=l8 lab=VSS}
+T {Diode switch. Minimum W for the smallest
+junction on G, L 0.5 against DIBL when hot} 340 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=SG L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -430 0 1 {name=l9 lab=D}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l10 lab=CALG}
+C {devices/lab_pin.sym} 420 -370 0 1 {name=l11 lab=G}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=l12 lab=VSS}
+T {Drain to VDD in hold. L 1 keeps its
+leakage out of the 1 nA when hot} 540 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=SV L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=l13 lab=VDD}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l14 lab=CALD}
+C {devices/lab_pin.sym} 620 -370 0 1 {name=l15 lab=D}
+C {devices/lab_pin.sym} 620 -400 0 1 {name=l16 lab=VDD}
+T {Drain to IREF in calibration. L 1
+so 15 idle pixels leak little into IREF} 740 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=SI L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l17 lab=D}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l18 lab=CALD}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l19 lab=IREF}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l20 lab=VSS}
+T {Load source to VREF, about 1 kOhm at ss_cold} -60 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=SR L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l21 lab=MS}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l22 lab=CALS}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l23 lab=VREF}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l24 lab=VSS}
+T {Load source to the log node, under 3 kOhm} 140 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=SP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -130 0 1 {name=l25 lab=MS}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=l26 lab=CALSB}
+C {devices/lab_pin.sym} 220 -70 0 1 {name=l27 lab=PD}
+C {devices/lab_pin.sym} 220 -100 0 1 {name=l28 lab=VSS}
+T {Follower in its own well tied to SF.
+WL 40 um2 for 1.7 mV sigma, W/L 22 for weak inversion} 340 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=MF L=1.35 W=30 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l29 lab=SF}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l30 lab=PD}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 420 -100 0 1 {name=l32 lab=SF}
+T {Select, p side. lvt in a VDD well, so no
+COL junction can follow PD below VSS} 540 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MSP L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l33 lab=SF}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l34 lab=SELB}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=l35 lab=COL}
+C {devices/lab_pin.sym} 620 -100 0 1 {name=l36 lab=VDD}
+T {Select, n side} 740 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MSN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -130 0 1 {name=l37 lab=SF}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=l38 lab=SEL}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l39 lab=COL}
+C {devices/lab_pin.sym} 820 -100 0 1 {name=l40 lab=VSS}
+T {Keep-alive switch on the supply side,
+so KS never reaches COL. Off when selected} -60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MKS L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l42 lab=SEL}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l43 lab=KS}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l44 lab=VDD}
+T {Keep-alive source, the column source's
+main unit, so the follower keeps its current} 140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MK L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 170 0 1 {name=l45 lab=KS}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l46 lab=VBK}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l47 lab=SF}
+C {devices/lab_pin.sym} 220 200 0 1 {name=l48 lab=VDD}
+C {devices/iopin.sym} 600 100 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 600 120 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} 600 140 0 0 {name=p3 lab=PD}
+C {devices/iopin.sym} 600 160 0 0 {name=p4 lab=COL}
+C {devices/iopin.sym} 600 180 0 0 {name=p5 lab=IREF}
+C {devices/iopin.sym} 600 200 0 0 {name=p6 lab=VREF}
+C {devices/ipin.sym} 600 220 0 0 {name=p7 lab=VBK}
+C {devices/ipin.sym} 600 240 0 0 {name=p8 lab=SEL}
+C {devices/ipin.sym} 600 260 0 0 {name=p9 lab=SELB}
+C {devices/ipin.sym} 600 280 0 0 {name=p10 lab=CALG}
+C {devices/ipin.sym} 600 300 0 0 {name=p11 lab=CALD}
+C {devices/ipin.sym} 600 320 0 0 {name=p12 lab=CALS}
+C {devices/ipin.sym} 600 340 0 0 {name=p13 lab=CALSB}

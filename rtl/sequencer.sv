@@ -1,0 +1,177 @@
+// Ditcal row sequencer
+
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int ROWS = 16,
+    parameter int SLOT_SPACING = 1024,
+    parameter int GUARD_CYCLES = 2048
+) (
+    input  logic                    clk,
+    input  logic                    rst_n,
+    input  logic                    cal_en,
+    input  logic                    read_req,
+    input  logic [$clog2(ROWS)-1:0] read_row,
+    output logic                    read_grant,
+    output logic [ROWS-1:0]         sel,
+    output logic [ROWS-1:0]         selb,
+    output logic [ROWS-1:0]         calg,
+    output logic [ROWS-1:0]         cald,
+    output logic [ROWS-1:0]         cals,
+    output logic [ROWS-1:0]         calsb,
+    output logic                    sample,
+    output logic [$clog2(ROWS)-1:0] sample_row
+);
+
+    localparam int ROW_BITS = $clog2(ROWS);
+    localparam int SLOT_BITS = $clog2(SLOT_SPACING);
+    localparam int GUARD_BITS = $clog2(GUARD_CYCLES + 1);
+
+    // Slot phase edges, in cycles from the slot start
+    localparam int CALG_ON = 1;
+    localparam int CALD_ON = 2;
+    localparam int CALS_ON = 3;
+    localparam int CALG_OFF = 483;
+    localparam int CALS_OFF = 484;
+    localparam int GUARD_START = 485;
+    localparam int READ_LAST = 15;
+
+    // Reset synchronizer
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // State
+    logic [ROW_BITS-1:0]  cal_row;
+    logic [SLOT_BITS-1:0] slot_cycle;
+    logic                 slot_run;
+    logic                 pass_done;
+    logic                 read_active;
+    logic [ROW_BITS-1:0]  active_row;
+    logic [3:0]           read_cycle;
+
+    // Next state
+    logic [ROW_BITS-1:0]  next_row;
+    logic                 slot_due;
+    logic                 next_run;
+    logic                 slot_start;
+    logic                 read_continues;
+    logic [ROW_BITS-1:0]  cal_row_d;
+    logic [SLOT_BITS-1:0] slot_cycle_d;
+    logic                 slot_run_d;
+    logic                 pass_done_d;
+    logic [ROWS-1:0]      own_slot_d;
+    logic                 in_slot_d;
+    logic                 guard_start_d;
+    logic [ROWS-1:0]      guard_d;
+    logic [ROWS-1:0]      busy_d;
+    logic                 grant;
+    logic                 read_active_d;
+    logic [ROW_BITS-1:0]  active_row_d;
+    logic [3:0]           read_cycle_d;
+    logic [ROWS-1:0]      sel_d, calg_d, cald_d, cals_d, calsb_d;
+
+    always_comb begin
+        // Start the next slot unless a read of its row is still running
+        next_row = (cal_row == ROW_BITS'(ROWS - 1)) ? '0 : cal_row + 1'b1;
+        slot_due = slot_cycle == SLOT_BITS'(SLOT_SPACING - 1);
+        next_run = !pass_done || cal_en;
+        read_continues = read_active && read_cycle != 4'(READ_LAST);
+        slot_start = slot_due && !(next_run && read_continues && active_row == next_row);
+
+        // Advance the slot timer
+        cal_row_d = cal_row;
+        slot_run_d = slot_run;
+        slot_cycle_d = slot_cycle + 1'b1;
+        if (slot_due) begin
+            slot_cycle_d = slot_start ? '0 : slot_cycle;
+            if (slot_start) begin
+                cal_row_d = next_row;
+                slot_run_d = next_run;
+            end
+        end
+
+        // Locate the slot phase
+        own_slot_d = slot_run_d ? ROWS'(1) << cal_row_d : '0;
+        in_slot_d = slot_cycle_d < SLOT_BITS'(GUARD_START);
+        guard_start_d = slot_cycle_d == SLOT_BITS'(GUARD_START);
+
+        // Close the first pass when the last row leaves its slot
+        pass_done_d = pass_done || (slot_run_d && cal_row_d == ROW_BITS'(ROWS - 1) && guard_start_d);
+
+        // Decode the calibration lines
+        calsb_d = ~(own_slot_d & {ROWS{in_slot_d}});
+        calg_d = own_slot_d & {ROWS{slot_cycle_d >= SLOT_BITS'(CALG_ON) && slot_cycle_d < SLOT_BITS'(CALG_OFF)}};
+        cald_d = own_slot_d & {ROWS{slot_cycle_d >= SLOT_BITS'(CALD_ON) && slot_cycle_d < SLOT_BITS'(CALS_OFF)}};
+        cals_d = own_slot_d & {ROWS{slot_cycle_d >= SLOT_BITS'(CALS_ON) && slot_cycle_d < SLOT_BITS'(CALS_OFF)}};
+    end
+
+    // Guard counter of each row
+    for (genvar r = 0; r < ROWS; r++) begin : row_guard
+        logic [GUARD_BITS-1:0] count;
+
+        always_ff @(posedge clk or negedge reset_n) begin
+            if (!reset_n)                            count <= '0;
+            else if (own_slot_d[r] && guard_start_d) count <= GUARD_BITS'(GUARD_CYCLES);
+            else if (count != '0)                    count <= count - 1'b1;
+        end
+
+        assign guard_d[r] = (own_slot_d[r] && guard_start_d) || count > GUARD_BITS'(1);
+    end
+
+    // Grant a read once the previous one reaches its last cycle
+    always_comb begin
+        busy_d = guard_d | (own_slot_d & {ROWS{in_slot_d}});
+        grant = read_req && pass_done && !read_continues && !busy_d[read_row];
+        read_active_d = read_continues || grant;
+        active_row_d = grant ? read_row : active_row;
+        read_cycle_d = grant ? '0 : (read_continues ? read_cycle + 1'b1 : read_cycle);
+        sel_d = read_active_d ? ROWS'(1) << active_row_d : '0;
+    end
+
+    // Registered state and row lines
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            cal_row <= ROW_BITS'(ROWS - 1);
+            slot_cycle <= SLOT_BITS'(SLOT_SPACING - 1);
+            slot_run <= 1'b0;
+            pass_done <= 1'b0;
+            read_active <= 1'b0;
+            active_row <= '0;
+            read_cycle <= '0;
+            read_grant <= 1'b0;
+            sel <= '0;
+            selb <= '1;
+            calg <= '0;
+            cald <= '0;
+            cals <= '0;
+            calsb <= '1;
+            sample <= 1'b0;
+            sample_row <= '0;
+        end else begin
+            cal_row <= cal_row_d;
+            slot_cycle <= slot_cycle_d;
+            slot_run <= slot_run_d;
+            pass_done <= pass_done_d;
+            read_active <= read_active_d;
+            active_row <= active_row_d;
+            read_cycle <= read_cycle_d;
+            read_grant <= grant;
+            sel <= sel_d;
+            selb <= ~sel_d;
+            calg <= calg_d;
+            cald <= cald_d;
+            cals <= cals_d;
+            calsb <= calsb_d;
+            sample <= read_active_d && read_cycle_d == 4'(READ_LAST);
+            if (read_active_d && read_cycle_d == 4'(READ_LAST)) sample_row <= active_row_d;
+        end
+    end
+
+endmodule

@@ -1,0 +1,351 @@
+// Row sequencer rules testbench
+
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+    parameter int SLOT_SPACING = 1024;
+
+    localparam int ROWS = 16;
+    localparam int GUARD_CYCLES = 2048;
+    localparam int GUARD_START = 485;
+    localparam int FIRST_READ = GUARD_START + GUARD_CYCLES;
+    localparam int IDLE = 1 << 30;
+    localparam int LONGEST_WAIT = ROWS * SLOT_SPACING + FIRST_READ;
+
+    logic            clk = 1'b0;
+    logic            rst_n = 1'b1;
+    logic            cal_en = 1'b1;
+    logic            read_req = 1'b0;
+    logic [3:0]      read_row = '0;
+    logic            read_grant;
+    logic [ROWS-1:0] sel, selb, calg, cald, cals, calsb;
+    logic            sample;
+    logic [3:0]      sample_row;
+
+    sequencer #(.SLOT_SPACING(SLOT_SPACING)) dut (.*);
+
+    always #50 clk = !clk;
+
+    // Results
+    int cycle = 0;
+    int passed = 0;
+    int failed = 0;
+
+    task automatic give_up(input string reason);
+        $display("FAIL %s (cycle %0d)", reason, cycle);
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $fatal(1, "sequencer rules test stopped");
+    endtask
+
+    task automatic check(input string name, input bit ok);
+        if (ok) passed++;
+        else begin
+            failed++;
+            $display("FAIL %s (cycle %0d)", name, cycle);
+        end
+    endtask
+
+    // Reference state, updated at every falling edge
+    int start_cycle [ROWS];
+    int rise_cycle [ROWS];
+    int slot_row = -1;
+    int read_age = IDLE;
+    int granted_row = 0;
+    int slot_starts = 0;
+    int calibrated [$];
+    bit pass_seen = 1'b0;
+    logic [ROWS-1:0] calsb_before = '1;
+
+    // Per-cycle rule violations
+    int cycles_checked = 0;
+    int bad_unknown = 0;
+    int bad_cals_overlap = 0;
+    int bad_select_in_slot = 0;
+    int bad_one_hot = 0;
+    int bad_read_shape = 0;
+    int bad_slot_shape = 0;
+    int bad_early_read = 0;
+
+    task automatic clear_reference();
+        for (int r = 0; r < ROWS; r++) begin
+            start_cycle[r] = -IDLE;
+            rise_cycle[r] = -IDLE;
+        end
+        slot_row = -1;
+        read_age = IDLE;
+        calibrated.delete();
+        pass_seen = 1'b0;
+        calsb_before = '1;
+    endtask
+
+    initial clear_reference();
+
+    function automatic int slot_age(input int row);
+        return cycle - start_cycle[row];
+    endfunction
+
+    function automatic int row_of(input logic [ROWS-1:0] lines);
+        for (int r = 0; r < ROWS; r++) if (lines[r]) return r;
+        return -1;
+    endfunction
+
+    // Icarus gets $isunknown wrong on a concatenation, so reduce with XOR instead
+    function automatic bit outputs_unknown();
+        return (^{read_grant, sel, selb, calg, cald, cals, calsb, sample, sample_row}) === 1'bx;
+    endfunction
+
+    event checked;
+
+    always @(negedge clk) begin
+        logic [ROWS-1:0] falls, rises, own;
+        int age, row;
+
+        cycle++;
+        if (rst_n) begin
+            cycles_checked++;
+
+            // Track slots and guards
+            falls = calsb_before & ~calsb;
+            rises = ~calsb_before & calsb;
+            calsb_before = calsb;
+            if (falls != '0) begin
+                if ($countones(falls) > 1) bad_slot_shape++;
+                slot_row = row_of(falls);
+                start_cycle[slot_row] = cycle;
+                slot_starts++;
+                calibrated.push_back(slot_row);
+            end
+            if (rises != '0) begin
+                row = row_of(rises);
+                rise_cycle[row] = cycle;
+                if (calibrated.size() == ROWS && row == ROWS - 1) pass_seen = 1'b1;
+            end
+
+            // Track reads
+            if (read_grant) begin
+                read_age = 0;
+                granted_row = read_row;
+                if (!pass_seen) bad_early_read++;
+            end else if (read_age != IDLE) begin
+                read_age++;
+            end
+
+            // Check the rules of this cycle
+            if (outputs_unknown()) bad_unknown++;
+            if ((cals & calsb) != '0) bad_cals_overlap++;
+            if ($countones(sel) > 1 || selb != ~sel) bad_one_hot++;
+            if (sel != '0) begin
+                row = row_of(sel);
+                if (!calsb[row] || calg[row] || cald[row] || cals[row] || cycle - rise_cycle[row] < GUARD_CYCLES)
+                    bad_select_in_slot++;
+            end
+
+            age = (slot_row < 0) ? IDLE : slot_age(slot_row);
+            own = (slot_row < 0) ? '0 : ROWS'(1) << slot_row;
+            if (calsb != ~(own & {ROWS{age < GUARD_START}}) ||
+                calg != (own & {ROWS{age >= 1 && age < 483}}) ||
+                cald != (own & {ROWS{age >= 2 && age < 484}}) ||
+                cals != (own & {ROWS{age >= 3 && age < 484}}))
+                bad_slot_shape++;
+
+            if (read_age <= 15) begin
+                if (sel != ROWS'(1) << granted_row || sample != (read_age == 15) ||
+                    (sample && sample_row != granted_row))
+                    bad_read_shape++;
+            end else if (sel != '0 || sample) begin
+                bad_read_shape++;
+            end
+        end
+        -> checked;
+    end
+
+    // Stimulus moves only after the reference state of the cycle is updated
+    task automatic wait_cycles(input int count);
+        repeat (count) @(checked);
+    endtask
+
+    task automatic wait_slot_start(output int row);
+        int seen, waited;
+        seen = slot_starts;
+        waited = 0;
+        while (slot_starts == seen && waited <= 2 * SLOT_SPACING) begin
+            @(checked);
+            waited++;
+        end
+        if (slot_starts == seen) give_up($sformatf("no slot started within %0d cycles", waited));
+        row = slot_row;
+    endtask
+
+    task automatic wait_slot_cycle(input int row, input int target);
+        while (slot_age(row) < target) @(checked);
+    endtask
+
+    task automatic read(input int row, output int latency);
+        read_req = 1'b1;
+        read_row = row[3:0];
+        latency = 0;
+        do begin
+            @(checked);
+            latency++;
+        end while (!read_grant && latency <= LONGEST_WAIT);
+        if (!read_grant) give_up($sformatf("read of row %0d not granted within %0d cycles", row, LONGEST_WAIT));
+        read_req = 1'b0;
+    endtask
+
+    task automatic apply_reset();
+        #10 rst_n = 1'b0;
+        #10;
+        check("reset idles every row at once",
+              sel == '0 && selb == '1 && calg == '0 && cald == '0 && cals == '0 && calsb == '1 &&
+              !sample && !read_grant);
+        check("reset leaves no unknown output",
+              !outputs_unknown());
+        wait_cycles(3);
+        clear_reference();
+        rst_n = 1'b1;
+    endtask
+
+    // Read after reset waits for a whole pass
+    task automatic check_first_pass(input string name);
+        int latency;
+        bit in_order;
+        read(5, latency);
+        in_order = calibrated.size() >= ROWS;
+        for (int r = 0; r < ROWS && in_order; r++) in_order = calibrated[r] == r;
+        check({name, ": full pass in row order before the first read"}, in_order && pass_seen);
+        wait_cycles(20);
+    endtask
+
+    int row, next_row, latency, start, expected, seen_starts, worst;
+    int reset_cycles [3] = '{1, 3, 200};
+
+    initial begin
+        $display("sequencer rules test, SLOT_SPACING = %0d", SLOT_SPACING);
+        #1 rst_n = 1'b0;
+        wait_cycles(4);
+        rst_n = 1'b1;
+
+        // First pass after power-up
+        $display("first pass after power-up");
+        check_first_pass("power-up");
+
+        // Next row requested over the last 20 cycles before its slot
+        $display("next-row reads at the end of each slot period");
+        for (int k = 0; k < 20; k++) begin
+            wait_slot_start(row);
+            next_row = (row + 1) % ROWS;
+            wait_slot_cycle(row, SLOT_SPACING - 20 + k);
+            start = slot_age(row) + 1;
+            seen_starts = slot_starts;
+            read(next_row, latency);
+            if (start == SLOT_SPACING) begin
+                // A request in the last cycle meets the slot start, which wins
+                check("next-row read in the last period cycle waits to the guard end",
+                      latency == FIRST_READ + 1 && slot_age(next_row) == FIRST_READ);
+            end else begin
+                check($sformatf("next-row read at period cycle %0d is granted at once", start - 1), latency == 1);
+                expected = (start + 15 >= SLOT_SPACING) ? start + 16 : SLOT_SPACING;
+                while (slot_starts == seen_starts) @(checked);
+                check($sformatf("next slot waits for the read at period cycle %0d", start - 1),
+                      slot_row == next_row && slot_age(row) == expected);
+            end
+        end
+
+        // Own row requested over the last 20 cycles of its slot
+        $display("own-row reads at the end of each slot");
+        for (int k = 0; k < 20; k++) begin
+            wait_slot_start(row);
+            wait_slot_cycle(row, GUARD_START - 20 + k);
+            start = slot_age(row);
+            read(row, latency);
+            check($sformatf("own-row read at slot cycle %0d waits to the guard end", start),
+                  slot_age(row) == FIRST_READ && latency == FIRST_READ - start);
+        end
+
+        // Other row requested over the last 20 cycles of a slot
+        $display("other-row reads during each slot");
+        for (int k = 0; k < 20; k++) begin
+            wait_slot_start(row);
+            wait_slot_cycle(row, GUARD_START - 20 + k);
+            read((row + 8) % ROWS, latency);
+            check($sformatf("other-row read at slot cycle %0d runs during the slot", GUARD_START - 20 + k),
+                  latency == 1);
+        end
+
+        // Back-to-back reads every 16 cycles
+        $display("back-to-back reads");
+        wait_slot_start(row);
+        for (int i = 0; i < 16; i++) begin
+            read((row + 6 + (i + 1) / 2 % 5) % ROWS, latency);
+            if (i > 0) check($sformatf("back-to-back read %0d follows after 16 cycles", i), latency == 16);
+            else check("first read of the burst is granted at once", latency == 1);
+        end
+
+        // Random reads
+        $display("random reads");
+        worst = 0;
+        for (int i = 0; i < 300; i++) begin
+            wait_cycles($urandom % 60);
+            read($urandom % ROWS, latency);
+            if (latency > worst) worst = latency;
+        end
+        $display("longest wait of a random read %0d cycles", worst);
+        check("random reads wait no longer than a guard and two reads", worst <= FIRST_READ + 32);
+
+        // No background slot while cal_en is low
+        $display("cal_en low for one round");
+        cal_en = 1'b0;
+        seen_starts = slot_starts;
+        start = cycle;
+        while (cycle < start + ROWS * SLOT_SPACING) begin
+            wait_cycles($urandom % 300);
+            read($urandom % ROWS, latency);
+        end
+        check("no slot starts with cal_en low", slot_starts == seen_starts);
+        cal_en = 1'b1;
+        wait_slot_start(row);
+        check("slots resume with cal_en high", slot_starts == seen_starts + 1);
+
+        // Reset in the middle of a slot
+        foreach (reset_cycles[i]) begin
+            $display("reset at slot cycle %0d", reset_cycles[i]);
+            wait_slot_start(row);
+            wait_slot_cycle(row, reset_cycles[i]);
+            if (reset_cycles[i] == 200) begin
+                read_req = 1'b1;
+                read_row = 4'((row + 8) % ROWS);
+            end
+            if (reset_cycles[i] == 3) cal_en = 1'b0;
+            apply_reset();
+            read_req = 1'b0;
+            check_first_pass($sformatf("reset at slot cycle %0d", reset_cycles[i]));
+            if (reset_cycles[i] == 3) begin
+                seen_starts = slot_starts;
+                wait_cycles(ROWS * SLOT_SPACING);
+                check("first pass only while cal_en is low", slot_starts == seen_starts);
+                cal_en = 1'b1;
+            end
+        end
+
+        // Per-cycle rules over the whole run
+        wait_cycles(100);
+        $display("%0d cycles checked", cycles_checked);
+        check("no unknown output after reset", bad_unknown == 0);
+        check("cals and calsb never high together", bad_cals_overlap == 0);
+        check("no select of a row in its slot or guard", bad_select_in_slot == 0);
+        check("at most one row selected", bad_one_hot == 0);
+        check("select and sample strobe at read cycle 15 for the right row", bad_read_shape == 0);
+        check("slot phases on the right cycles", bad_slot_shape == 0);
+        check("no read before the first pass", bad_early_read == 0);
+        if (bad_select_in_slot + bad_read_shape + bad_slot_shape + bad_unknown != 0)
+            $display("violations: unknown %0d, overlap %0d, select %0d, one-hot %0d, read %0d, slot %0d, early %0d",
+                     bad_unknown, bad_cals_overlap, bad_select_in_slot, bad_one_hot, bad_read_shape,
+                     bad_slot_shape, bad_early_read);
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "sequencer rules test failed");
+        $finish;
+    end
+
+endmodule
