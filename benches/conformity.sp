@@ -11,25 +11,10 @@
 .csparam tlen={tlen}
 .csparam tstop={tstop}
 
-* Log node start, settled to an estimated log law
-.param slope=0.072 pd1n=0.47
-.func pdstart(current) {pd1n-slope*log10(current/1n)}
+* Light on each row
 .func light(row) {10p*pwr(10, 4*row/15)}
 
-* Supply, bias current and sampling load
-vdd VDD 0 pwl(0 0 10u {vdd})
-ibias VDD IBIAS 5u
-xload OUT 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
-
-xcolumn VDD 0 IBIAS OUT
-+ PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
-+ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
-+ CALG0 CALG1 CALG2 CALG3 CALG4 CALG5 CALG6 CALG7 CALG8 CALG9 CALG10 CALG11 CALG12 CALG13 CALG14 CALG15
-+ CALD0 CALD1 CALD2 CALD3 CALD4 CALD5 CALD6 CALD7 CALD8 CALD9 CALD10 CALD11 CALD12 CALD13 CALD14 CALD15
-+ CALS0 CALS1 CALS2 CALS3 CALS4 CALS5 CALS6 CALS7 CALS8 CALS9 CALS10 CALS11 CALS12 CALS13 CALS14 CALS15
-+ CALSB0 CALSB1 CALSB2 CALSB3 CALSB4 CALSB5 CALSB6 CALSB7 CALSB8 CALSB9 CALSB10 CALSB11 CALSB12 CALSB13 CALSB14 CALSB15
-+ column
+.include $ROOT/benches/column_setup.inc
 
 * Light on each row, darkest on row 0, calibrated first
 xphoto0 PD0 0 photodiode current={light(0)}
@@ -48,10 +33,6 @@ xphoto12 PD12 0 photodiode current={light(12)}
 xphoto13 PD13 0 photodiode current={light(13)}
 xphoto14 PD14 0 photodiode current={light(14)}
 xphoto15 PD15 0 photodiode current={light(15)}
-.ic v(PD0)={pdstart(light(0))} v(PD1)={pdstart(light(1))} v(PD2)={pdstart(light(2))} v(PD3)={pdstart(light(3))}
-.ic v(PD4)={pdstart(light(4))} v(PD5)={pdstart(light(5))} v(PD6)={pdstart(light(6))} v(PD7)={pdstart(light(7))}
-.ic v(PD8)={pdstart(light(8))} v(PD9)={pdstart(light(9))} v(PD10)={pdstart(light(10))} v(PD11)={pdstart(light(11))}
-.ic v(PD12)={pdstart(light(12))} v(PD13)={pdstart(light(13))} v(PD14)={pdstart(light(14))} v(PD15)={pdstart(light(15))}
 
 * Calibrate every row in turn, then read them in order
 xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tlen}
@@ -73,19 +54,22 @@ xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 rowlines tcal={tfirst+15*tslot}
 
 .control
 set num_threads=1
-save v(OUT) v(xcolumn.xcore.xpixel15.ms) v(xcolumn.vref)
+save v(OUT) v(xcolumn.xcore.xpixel15.ms) v(xcolumn.vref) v(VDD) v(xcolumn.colp)
+save v(xcolumn.xcore.xsource.top) v(xcolumn.xcore.xsource.mid)
+save @m.xcolumn.xcore.xsource.xpm.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xcolumn.xcore.xsource.xpc.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.1u $&tstop 0 2u
 
 * Sample each row 1.5 us after its select
-let sampled = vector(16)
+echo "row current_a out_v" > conformity.dat
 let row = 0
 while row < 16
   let tsample = tread + row*tlen + 1.5u
   meas tran vsample find v(OUT) at=$&tsample
-  let sampled[row] = vsample
+  let current = 10p * 10^(4*row/15)
+  echo "$&row $&current $&vsample" >> conformity.dat
   let row = row + 1
 end
-wrdata conformity.dat sampled
 
 * Check the bright row's load source at the end of its slot
 let tslotend = 20u + 15*51.2u + 482*100n
@@ -93,5 +77,21 @@ meas tran ms_end find v(xcolumn.xcore.xpixel15.ms) at=$&tslotend
 meas tran vref_end find v(xcolumn.vref) at=$&tslotend
 let ms_vref_mv = (ms_end - vref_end)*1000
 print ms_vref_mv
+ 
+* Check the column source's headroom at the darkest and brightest reads
+let vsd_main = v(xcolumn.xcore.xsource.top) - v(xcolumn.xcore.xsource.mid) - abs(@m.xcolumn.xcore.xsource.xpm.msky130_fd_pr__pfet_01v8[vdsat])
+let vsd_cascode = v(xcolumn.xcore.xsource.mid) - v(xcolumn.colp) - abs(@m.xcolumn.xcore.xsource.xpc.msky130_fd_pr__pfet_01v8[vdsat])
+let tdark = tread + 1.5u
+let tbright = tread + 15*tlen + 1.5u
+meas tran col_dark_v find v(xcolumn.colp) at=$&tdark
+meas tran col_bright_v find v(xcolumn.colp) at=$&tbright
+meas tran vdd_read find v(VDD) at=$&tdark
+meas tran main_dark find vsd_main at=$&tdark
+meas tran cascode_dark find vsd_cascode at=$&tdark
+meas tran main_bright find vsd_main at=$&tbright
+meas tran cascode_bright find vsd_cascode at=$&tbright
+let vdd_minus_col_mv = (vdd_read - col_dark_v)*1000
+let headroom_mv = 1000*min(min(main_dark, cascode_dark), min(main_bright, cascode_bright))
+print vdd_minus_col_mv headroom_mv
 .endc
 .end

@@ -4,12 +4,14 @@
 * follows the supply ramp, switches with a standard cell's edge and sees
 * that cell's output resistance. tcal is the slot's start and tread the
 * read's select edge; a time past the run leaves the line idle.
-.subckt rowlines SEL SELB CALG CALD CALS CALSB params: tcal=1 tread=1 tlen=1.6u
+* Until treset the row is in the sequencer's reset state, with CALS and
+* CALSB high, so the log node is tied to VREF while the supply comes up.
+.subckt rowlines SEL SELB CALG CALD CALS CALSB params: tcal=1 tread=1 tlen=1.6u treset=15u
 .param tcyc=100n tedge=0.2n rdrv=1.5k tramp=10u
 vcalsb calsbd 0 pwl(0 0 {tramp} {vdd} {tcal} {vdd} {tcal+tedge} 0 {tcal+485*tcyc} 0 {tcal+485*tcyc+tedge} {vdd})
 vcalg calgd 0 pwl(0 0 {tcal+1*tcyc} 0 {tcal+1*tcyc+tedge} {vdd} {tcal+483*tcyc} {vdd} {tcal+483*tcyc+tedge} 0)
 vcald caldd 0 pwl(0 0 {tcal+2*tcyc} 0 {tcal+2*tcyc+tedge} {vdd} {tcal+484*tcyc} {vdd} {tcal+484*tcyc+tedge} 0)
-vcals calsd 0 pwl(0 0 {tcal+3*tcyc} 0 {tcal+3*tcyc+tedge} {vdd} {tcal+484*tcyc} {vdd} {tcal+484*tcyc+tedge} 0)
+vcals calsd 0 pwl(0 0 {tramp} {vdd} {treset} {vdd} {treset+tedge} 0 {tcal+3*tcyc} 0 {tcal+3*tcyc+tedge} {vdd} {tcal+484*tcyc} {vdd} {tcal+484*tcyc+tedge} 0)
 vsel seld 0 pwl(0 0 {tread} 0 {tread+tedge} {vdd} {tread+tlen} {vdd} {tread+tlen+tedge} 0)
 vselb selbd 0 pwl(0 0 {tramp} {vdd} {tread} {vdd} {tread+tedge} 0 {tread+tlen} 0 {tread+tlen+tedge} {vdd})
 rcalsb calsbd CALSB {rdrv}
@@ -21,15 +23,16 @@ rselb selbd SELB {rdrv}
 .ends rowlines
 
 * Bench photodiode: the photocurrent and a 150 fF kit junction
+* The light comes on with the supply ramp, so the start has an operating point.
 * The junction is drawn as area alone, because the kit's sidewall term stops
 * ngspice's time step when a bright log node passes 0.1 V below VSS.
 * The specification's photodiode is a current source with junction capacitance,
 * so a copy junction at the mid log level measures the kit junction's own dark
 * current (22 pA at 70 C) and the bench returns it to the log node.
 .subckt photodiode PD VSS params: current=1n
-iphoto PD VSS {current}
+iphoto PD VSS pwl(0 0 10u {current})
 xjunction VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=154 perim=0
 xcopy VSS copy sky130_fd_pr__diode_pw2nd_05v5 area=154 perim=0
 vcopy copy VSS 0.45
-fdark VSS PD vcopy 1
+fdark PD VSS vcopy 1
 .ends photodiode

@@ -145,20 +145,21 @@ C {devices/lab_pin.sym} 1020 770 0 1 {name=l89 lab=VREF}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l90 lab=X}
 C {devices/lab_pin.sym} 1020 830 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l92 lab=VSS}
-T {First step of the 1 nA cascade} -60 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNI L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {First step of the 1 nA cascade. W 0.5, because the
+kit's W 0.42 L 20 bin fails its parameter check at ss} -60 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNI L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l93 lab=PI}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l94 lab=VBN}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l96 lab=VSS}
 T {Diode of the 1 nA mirror} 140 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=PI L=2 W=28 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=PI L=2 W=25 nf=1 mult=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1070 0 1 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l98 lab=PI}
 C {devices/lab_pin.sym} 220 1130 0 1 {name=l99 lab=PI}
 C {devices/lab_pin.sym} 220 1100 0 1 {name=l100 lab=VDD}
 T {IREF output. Long L holds 1 nA over the line's range} 340 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=PO L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=PO L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1070 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l102 lab=PI}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=l103 lab=IREF}

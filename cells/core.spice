@@ -10,22 +10,22 @@
 + CALSB0 CALSB1 CALSB2 CALSB3 CALSB4 CALSB5 CALSB6 CALSB7 CALSB8 CALSB9 CALSB10 CALSB11 CALSB12 CALSB13 CALSB14 CALSB15
 
 * Pixels, one instance each so every pixel draws its own mismatch
-xpixel0 VDD VSS PD0 COL IREF VREF VBK SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 pixel
-xpixel1 VDD VSS PD1 COL IREF VREF VBK SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 pixel
-xpixel2 VDD VSS PD2 COL IREF VREF VBK SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 pixel
-xpixel3 VDD VSS PD3 COL IREF VREF VBK SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 pixel
-xpixel4 VDD VSS PD4 COL IREF VREF VBK SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 pixel
-xpixel5 VDD VSS PD5 COL IREF VREF VBK SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 pixel
-xpixel6 VDD VSS PD6 COL IREF VREF VBK SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 pixel
-xpixel7 VDD VSS PD7 COL IREF VREF VBK SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 pixel
-xpixel8 VDD VSS PD8 COL IREF VREF VBK SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 pixel
-xpixel9 VDD VSS PD9 COL IREF VREF VBK SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 pixel
-xpixel10 VDD VSS PD10 COL IREF VREF VBK SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 pixel
-xpixel11 VDD VSS PD11 COL IREF VREF VBK SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 pixel
-xpixel12 VDD VSS PD12 COL IREF VREF VBK SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 pixel
-xpixel13 VDD VSS PD13 COL IREF VREF VBK SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 pixel
-xpixel14 VDD VSS PD14 COL IREF VREF VBK SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 pixel
-xpixel15 VDD VSS PD15 COL IREF VREF VBK SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 pixel
+xpixel0 VDD VSS PD0 COL IREF VREF VBK VBC SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 pixel
+xpixel1 VDD VSS PD1 COL IREF VREF VBK VBC SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 pixel
+xpixel2 VDD VSS PD2 COL IREF VREF VBK VBC SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 pixel
+xpixel3 VDD VSS PD3 COL IREF VREF VBK VBC SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 pixel
+xpixel4 VDD VSS PD4 COL IREF VREF VBK VBC SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 pixel
+xpixel5 VDD VSS PD5 COL IREF VREF VBK VBC SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 pixel
+xpixel6 VDD VSS PD6 COL IREF VREF VBK VBC SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 pixel
+xpixel7 VDD VSS PD7 COL IREF VREF VBK VBC SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 pixel
+xpixel8 VDD VSS PD8 COL IREF VREF VBK VBC SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 pixel
+xpixel9 VDD VSS PD9 COL IREF VREF VBK VBC SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 pixel
+xpixel10 VDD VSS PD10 COL IREF VREF VBK VBC SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 pixel
+xpixel11 VDD VSS PD11 COL IREF VREF VBK VBC SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 pixel
+xpixel12 VDD VSS PD12 COL IREF VREF VBK VBC SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 pixel
+xpixel13 VDD VSS PD13 COL IREF VREF VBK VBC SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 pixel
+xpixel14 VDD VSS PD14 COL IREF VREF VBK VBC SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 pixel
+xpixel15 VDD VSS PD15 COL IREF VREF VBK VBC SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 pixel
 
 * Column load
 xsource VDD VSS COL VBK VBC column_source

@@ -80,11 +80,18 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l43 lab=KS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l44 lab=VDD}
 T {Keep-alive source, the column source's
 main unit, so the follower keeps its current} 140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MK L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MK L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l45 lab=KS}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l46 lab=VBK}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l47 lab=SF}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l47 lab=KC}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l48 lab=VDD}
+T {Keep-alive cascode, the column source's
+cascode unit, so MK sees the source's Vds} 340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MKC L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l49 lab=KC}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l50 lab=VBC}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l51 lab=SF}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l52 lab=VDD}
 C {devices/iopin.sym} 600 100 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 600 120 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 600 140 0 0 {name=p3 lab=PD}
@@ -92,6 +99,7 @@ C {devices/iopin.sym} 600 160 0 0 {name=p4 lab=COL}
 C {devices/iopin.sym} 600 180 0 0 {name=p5 lab=IREF}
 C {devices/iopin.sym} 600 200 0 0 {name=p6 lab=VREF}
 C {devices/ipin.sym} 600 220 0 0 {name=p7 lab=VBK}
+C {devices/ipin.sym} 600 230 0 0 {name=p14 lab=VBC}
 C {devices/ipin.sym} 600 240 0 0 {name=p8 lab=SEL}
 C {devices/ipin.sym} 600 260 0 0 {name=p9 lab=SELB}
 C {devices/ipin.sym} 600 280 0 0 {name=p10 lab=CALG}

@@ -1,0 +1,63 @@
+"""Common reading and reporting for the bench scripts"""
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Read a whitespace table whose first line names its columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no data file at {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} in the header")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields under {len(header)} names")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {' '.join(fields)}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not a finite number: {' '.join(fields)}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+
+    data = np.array(rows)
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+def main(name, file_name, measure, argv=None):
+    """Run a measurement on the bench's file and print its figures."""
+    argv = sys.argv if argv is None else argv
+    if len(argv) > 1:
+        path = argv[1]
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print(f"{name}: give a file or set SIGNOFF_DIR", file=sys.stderr)
+            return 2
+        path = os.path.join(folder, file_name)
+    print(f"{name}: reading {path}", file=sys.stderr)
+    try:
+        figures = measure(path)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0

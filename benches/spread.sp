@@ -1,0 +1,78 @@
+* Pixel-to-pixel spread after calibration
+.include $ROOT/benches/rowlines.inc
+.include $ROOT/cells/core.spice
+.include $ROOT/cells/column.spice
+
+* Slot and read timing
+* The last row calibrated gets 3 ms after its guard, so a 10 pA log node
+* released from VREF has settled to well under 0.1 mV.
+.param tcyc=100n tslot={512*tcyc} tfirst=20u tlen={16*tcyc}
+.param tread={tfirst+16*tslot+2048*tcyc+3000u}
+.param tstop={tread+16*tlen+1u}
+.csparam tread={tread}
+.csparam tlen={tlen}
+.csparam tstop={tstop}
+
+* Same light on every row
+.param light=10p
+
+.include $ROOT/benches/column_setup.inc
+
+xphoto0 PD0 0 photodiode current={light}
+xphoto1 PD1 0 photodiode current={light}
+xphoto2 PD2 0 photodiode current={light}
+xphoto3 PD3 0 photodiode current={light}
+xphoto4 PD4 0 photodiode current={light}
+xphoto5 PD5 0 photodiode current={light}
+xphoto6 PD6 0 photodiode current={light}
+xphoto7 PD7 0 photodiode current={light}
+xphoto8 PD8 0 photodiode current={light}
+xphoto9 PD9 0 photodiode current={light}
+xphoto10 PD10 0 photodiode current={light}
+xphoto11 PD11 0 photodiode current={light}
+xphoto12 PD12 0 photodiode current={light}
+xphoto13 PD13 0 photodiode current={light}
+xphoto14 PD14 0 photodiode current={light}
+xphoto15 PD15 0 photodiode current={light}
+
+* Calibrate every row in turn, then read them in order
+xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tlen}
+xrow1 SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 rowlines tcal={tfirst+1*tslot} tread={tread+1*tlen}
+xrow2 SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 rowlines tcal={tfirst+2*tslot} tread={tread+2*tlen}
+xrow3 SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 rowlines tcal={tfirst+3*tslot} tread={tread+3*tlen}
+xrow4 SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 rowlines tcal={tfirst+4*tslot} tread={tread+4*tlen}
+xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 rowlines tcal={tfirst+5*tslot} tread={tread+5*tlen}
+xrow6 SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 rowlines tcal={tfirst+6*tslot} tread={tread+6*tlen}
+xrow7 SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 rowlines tcal={tfirst+7*tslot} tread={tread+7*tlen}
+xrow8 SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 rowlines tcal={tfirst+8*tslot} tread={tread+8*tlen}
+xrow9 SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 rowlines tcal={tfirst+9*tslot} tread={tread+9*tlen}
+xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 rowlines tcal={tfirst+10*tslot} tread={tread+10*tlen}
+xrow11 SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 rowlines tcal={tfirst+11*tslot} tread={tread+11*tlen}
+xrow12 SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 rowlines tcal={tfirst+12*tslot} tread={tread+12*tlen}
+xrow13 SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 rowlines tcal={tfirst+13*tslot} tread={tread+13*tlen}
+xrow14 SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 rowlines tcal={tfirst+14*tslot} tread={tread+14*tlen}
+xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 rowlines tcal={tfirst+15*tslot} tread={tread+15*tlen}
+
+.control
+set num_threads=1
+save v(OUT)
+echo "current_a row out_v" > spread.dat
+
+* Run each light level on the same mismatch sample
+foreach level 10e-12 1e-9 100e-9
+  alterparam light=$level
+  reset
+  tran 0.1u $&tstop 0 2u
+
+  * Sample each row 1.5 us after its select
+  let row = 0
+  while row < 16
+    let tsample = tread + row*tlen + 1.5u
+    meas tran vsample find v(OUT) at=$&tsample
+    echo "$level $&row $&vsample" >> spread.dat
+    let row = row + 1
+  end
+  destroy all
+end
+.endc
+.end

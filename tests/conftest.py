@@ -1,0 +1,33 @@
+"""Shared set-up for the measurement script tests"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases"
+
+sys.path.insert(0, str(BENCHES))
+
+
+def write_table(path, header, rows):
+    """Write a bench table the way the decks do."""
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+    return path
+
+
+def run_script(name, path):
+    """Run a bench script on one file and return its exit code and figures."""
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    result = subprocess.run([sys.executable, str(BENCHES / f"{name}.py"), str(path)],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    figures = {}
+    for line in result.stdout.splitlines():
+        key, _, value = line.partition(" = ")
+        figures[key] = float(value)
+    return result.returncode, figures
