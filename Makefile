@@ -5,9 +5,26 @@ CELLS := pixel column_source buffer bias
 NETLISTS := $(CELLS:%=build/%.spice)
 SIGNOFF_CONFIG := signoff/ditcal.toml
 
-.PHONY: all netlists test clean
+.PHONY: all netlists transfer test pytest signoff clean
 
-all: netlists
+PYTHON ?= python3
+TRANSFER := build/transfer
+
+all: transfer
+
+# Run the column at typical and print its transfer
+transfer: netlists
+	signoff sim $(SIGNOFF_CONFIG) conformity --corner tt --out $(TRANSFER)
+	$(PYTHON) tools/transfer.py $(TRANSFER)/spec/conformity/tt/conformity.dat
+
+# Check the measurement scripts, the sequencer and the whole configuration
+test: pytest sequencer-test signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff: netlists
+	signoff run $(SIGNOFF_CONFIG)
 
 netlists: $(NETLISTS)
 

@@ -58,7 +58,7 @@ save v(OUT) v(xcolumn.xcore.xpixel15.ms) v(xcolumn.vref) v(VDD) v(xcolumn.colp)
 save v(xcolumn.xcore.xsource.top) v(xcolumn.xcore.xsource.mid)
 save @m.xcolumn.xcore.xsource.xpm.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xcolumn.xcore.xsource.xpc.msky130_fd_pr__pfet_01v8[vdsat]
-tran 0.1u $&tstop 0 2u
+tran 0.1u $&tstop 0 50n
 
 * Sample each row 1.5 us after its select
 echo "row current_a out_v" > conformity.dat

@@ -53,7 +53,7 @@ xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 rowlines tcal={tfirst+11*tslot}
 .control
 set num_threads=1
 save v(OUT)
-tran 0.1u $&tstop 0 2u
+tran 0.1u $&tstop 0 50n
 
 * Sample each row 1.5 us after its select and just before the next one
 echo "row current_a early_v late_v" > settling.dat

@@ -4,14 +4,9 @@
 .include $ROOT/cells/column.spice
 
 * Slot and read timing
-* The last row calibrated gets 3 ms after its guard, so a 10 pA log node
-* released from VREF has settled to well under 0.1 mV.
 .param tcyc=100n tslot={512*tcyc} tfirst=20u tlen={16*tcyc}
-.param tread={tfirst+16*tslot+2048*tcyc+3000u}
-.param tstop={tread+16*tlen+1u}
-.csparam tread={tread}
-.csparam tlen={tlen}
-.csparam tstop={tstop}
+.param settle=3000u
+.param tread={tfirst+16*tslot+2048*tcyc+settle}
 
 * Same light on every row
 .param light=10p
@@ -59,20 +54,38 @@ save v(OUT)
 echo "current_a row out_v" > spread.dat
 
 * Run each light level on the same mismatch sample
-foreach level 10e-12 1e-9 100e-9
-  alterparam light=$level
+* The last row calibrated waits 3 ms after its guard at 10 pA, so a log node
+* released from VREF has settled to well under 0.1 mV, and 0.3 ms above.
+let levels = vector(3)
+let levels[0] = 10e-12
+let levels[1] = 1e-9
+let levels[2] = 100e-9
+let waits = vector(3)
+let waits[0] = 3000e-6
+let waits[1] = 300e-6
+let waits[2] = 300e-6
+let index = 0
+while index < 3
+  let level = levels[index]
+  let wait = waits[index]
+  alterparam light = $&level
+  alterparam settle = $&wait
   reset
-  tran 0.1u $&tstop 0 2u
+  let tread = 20e-6 + 16*51.2e-6 + 2048*100e-9 + wait
+  let tstop = tread + 16*1.6e-6 + 1e-6
+  tran 0.1u $&tstop 0 50n
 
   * Sample each row 1.5 us after its select
   let row = 0
   while row < 16
-    let tsample = tread + row*tlen + 1.5u
+    let tsample = tread + row*1.6e-6 + 1.5e-6
     meas tran vsample find v(OUT) at=$&tsample
-    echo "$level $&row $&vsample" >> spread.dat
+    echo "$&level $&row $&vsample" >> spread.dat
     let row = row + 1
   end
   destroy all
+  setplot const
+  let index = index + 1
 end
 .endc
 .end
