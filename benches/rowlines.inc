@@ -7,9 +7,10 @@
 * Until treset the row is in the sequencer's reset state, with CALS and
 * CALSB high, so the log node is tied to VREF while the supply comes up.
 * tcal2 starts a second slot of the same row, and must come after the first.
-.subckt rowlines SEL SELB CALG CALD CALS CALSB params: tcal=1 tread=1 tlen=1.6u treset=15u tcal2=2
+* join is the slot cycle where CALSB rises and PD rejoins ML.
+.subckt rowlines SEL SELB CALG CALD CALS CALSB params: tcal=1 tread=1 tlen=1.6u treset=15u tcal2=2 join=685
 .param tcyc=100n tedge=0.2n rdrv=1.5k tramp=10u
-vcalsb calsbd 0 pwl(0 0 {tramp} {vdd} {tcal} {vdd} {tcal+tedge} 0 {tcal+485*tcyc} 0 {tcal+485*tcyc+tedge} {vdd} {tcal2} {vdd} {tcal2+tedge} 0 {tcal2+485*tcyc} 0 {tcal2+485*tcyc+tedge} {vdd})
+vcalsb calsbd 0 pwl(0 0 {tramp} {vdd} {tcal} {vdd} {tcal+tedge} 0 {tcal+join*tcyc} 0 {tcal+join*tcyc+tedge} {vdd} {tcal2} {vdd} {tcal2+tedge} 0 {tcal2+join*tcyc} 0 {tcal2+join*tcyc+tedge} {vdd})
 vcalg calgd 0 pwl(0 0 {tcal+1*tcyc} 0 {tcal+1*tcyc+tedge} {vdd} {tcal+483*tcyc} {vdd} {tcal+483*tcyc+tedge} 0 {tcal2+1*tcyc} 0 {tcal2+1*tcyc+tedge} {vdd} {tcal2+483*tcyc} {vdd} {tcal2+483*tcyc+tedge} 0)
 vcald caldd 0 pwl(0 0 {tcal+2*tcyc} 0 {tcal+2*tcyc+tedge} {vdd} {tcal+484*tcyc} {vdd} {tcal+484*tcyc+tedge} 0 {tcal2+2*tcyc} 0 {tcal2+2*tcyc+tedge} {vdd} {tcal2+484*tcyc} {vdd} {tcal2+484*tcyc+tedge} 0)
 vcals calsd 0 pwl(0 0 {tramp} {vdd} {treset} {vdd} {treset+tedge} 0 {tcal+3*tcyc} 0 {tcal+3*tcyc+tedge} {vdd} {tcal+484*tcyc} {vdd} {tcal+484*tcyc+tedge} 0 {tcal2+3*tcyc} 0 {tcal2+3*tcyc+tedge} {vdd} {tcal2+484*tcyc} {vdd} {tcal2+484*tcyc+tedge} 0)

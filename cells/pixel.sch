@@ -45,8 +45,9 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l21 lab=MS}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l22 lab=CALS}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l23 lab=VREF}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l24 lab=VSS}
-T {Load source to the log node, under 3 kOhm} 140 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=SP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Load source to the log node. Minimum W keeps its
+channel charge small at the slot start, under 5 kOhm} 140 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=SP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l25 lab=MS}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l26 lab=CALSB}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l27 lab=PD}
