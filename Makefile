@@ -41,3 +41,11 @@ build:
 
 clean:
 	rm -rf build
+
+# Run the sequencer's rules test in Icarus
+# The test stops on the first fatal rule, so its last count line is checked too.
+.PHONY: sequencer-test
+sequencer-test: | build
+	iverilog -g2012 -o build/sequencer_tb.vvp rtl/sequencer.sv tests/sequencer_tb.sv
+	vvp -n build/sequencer_tb.vvp | tee build/sequencer_tb.log
+	grep -q '^[0-9]* passed, 0 failed$$' build/sequencer_tb.log

@@ -2,9 +2,11 @@
 .include $ROOT/benches/rowlines.inc
 
 * Slot and record window
-* The window opens 5 us after CALG falls, once SG has let go of G.
-.param tcyc=100n tslot=20u thold={tslot+483*tcyc}
-.param tstart={thold+5u} twindow=1m tstop={tstart+twindow+2u}
+* The window opens 50 us after the slot's join at cycle 685, once the log
+* node is back from its float. Before that G follows the recovering log node
+* through ML's gate capacitance, which is coupling, not charge lost from G.
+.param tcyc=100n tslot=20u thold={tslot+483*tcyc} tjoin={tslot+685*tcyc}
+.param tstart={tjoin+50u} twindow=1m tstop={tstart+twindow+2u}
 .csparam tstart={tstart}
 .csparam twindow={twindow}
 .csparam tstop={tstop}

@@ -4,7 +4,7 @@
 * Slot timing
 * The first slot calibrates G from power-up. The second comes once the log
 * node has settled, and the guard follows its join cycle.
-.param tcyc=100n tslot=20u tslot2=6m join=685 guard=2048
+.param tcyc=100n tslot=20u tslot2=6m join=685 guard=5120
 .param tguard={tslot2+(join+guard)*tcyc}
 .param tlate={tguard+3m} tstop={tguard+6.1m}
 .csparam tcyc={tcyc}

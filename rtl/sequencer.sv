@@ -5,13 +5,17 @@
 module sequencer #(
     parameter int ROWS = 16,
     parameter int SLOT_SPACING = 1024,
-    parameter int GUARD_CYCLES = 2048
+    // A dark log node recovers from its slot with a time constant of about
+    // 450 us, so the guard is 5120 cycles to leave under 2 mV at 10 pA.
+    parameter int GUARD_CYCLES = 5120,
+    parameter int SETTLE_CYCLES = 20000
 ) (
     input  logic                    clk,
     input  logic                    rst_n,
     input  logic                    cal_en,
     input  logic                    read_req,
     input  logic [$clog2(ROWS)-1:0] read_row,
+    output logic                    read_ready,
     output logic                    read_grant,
     output logic [ROWS-1:0]         sel,
     output logic [ROWS-1:0]         selb,
@@ -26,6 +30,7 @@ module sequencer #(
     localparam int ROW_BITS = $clog2(ROWS);
     localparam int SLOT_BITS = $clog2(SLOT_SPACING);
     localparam int GUARD_BITS = $clog2(GUARD_CYCLES + 1);
+    localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 2);
 
     // Slot phase edges, in cycles from the slot start
     localparam int CALG_ON = 1;
@@ -33,7 +38,11 @@ module sequencer #(
     localparam int CALS_ON = 3;
     localparam int CALG_OFF = 483;
     localparam int CALS_OFF = 484;
-    localparam int GUARD_START = 485;
+
+    // PD rejoins ML 200 cycles after SR opens, so ML has pulled MS up towards
+    // a dark log node's level and the join shares little charge with it.
+    localparam int JOIN = 685;
+
     localparam int READ_LAST = 15;
 
     // Reset synchronizer
@@ -48,34 +57,36 @@ module sequencer #(
     assign reset_n = reset_sync[1];
 
     // State
-    logic [ROW_BITS-1:0]  cal_row;
-    logic [SLOT_BITS-1:0] slot_cycle;
-    logic                 slot_run;
-    logic                 pass_done;
-    logic                 read_active;
-    logic [ROW_BITS-1:0]  active_row;
-    logic [3:0]           read_cycle;
+    logic [ROW_BITS-1:0]    cal_row;
+    logic [SLOT_BITS-1:0]   slot_cycle;
+    logic                   slot_run;
+    logic                   pass_done;
+    logic [SETTLE_BITS-1:0] settle_count;
+    logic                   read_active;
+    logic [ROW_BITS-1:0]    active_row;
+    logic [3:0]             read_cycle;
 
     // Next state
-    logic [ROW_BITS-1:0]  next_row;
-    logic                 slot_due;
-    logic                 next_run;
-    logic                 slot_start;
-    logic                 read_continues;
-    logic [ROW_BITS-1:0]  cal_row_d;
-    logic [SLOT_BITS-1:0] slot_cycle_d;
-    logic                 slot_run_d;
-    logic                 pass_done_d;
-    logic [ROWS-1:0]      own_slot_d;
-    logic                 in_slot_d;
-    logic                 guard_start_d;
-    logic [ROWS-1:0]      guard_d;
-    logic [ROWS-1:0]      busy_d;
-    logic                 grant;
-    logic                 read_active_d;
-    logic [ROW_BITS-1:0]  active_row_d;
-    logic [3:0]           read_cycle_d;
-    logic [ROWS-1:0]      sel_d, calg_d, cald_d, cals_d, calsb_d;
+    logic [ROW_BITS-1:0]    next_row;
+    logic                   slot_due;
+    logic                   next_run;
+    logic                   slot_start;
+    logic                   read_continues;
+    logic [ROW_BITS-1:0]    cal_row_d;
+    logic [SLOT_BITS-1:0]   slot_cycle_d;
+    logic                   slot_run_d;
+    logic                   pass_done_d;
+    logic [ROWS-1:0]        own_slot_d;
+    logic                   in_slot_d;
+    logic                   guard_start_d;
+    logic [ROWS-1:0]        guard_d;
+    logic [ROWS-1:0]        busy_d;
+    logic                   reads_open;
+    logic                   grant;
+    logic                   read_active_d;
+    logic [ROW_BITS-1:0]    active_row_d;
+    logic [3:0]             read_cycle_d;
+    logic [ROWS-1:0]        sel_d, calg_d, cald_d, cals_d, calsb_d;
 
     always_comb begin
         // Start the next slot unless a read of its row is still running
@@ -99,8 +110,8 @@ module sequencer #(
 
         // Locate the slot phase
         own_slot_d = slot_run_d ? ROWS'(1) << cal_row_d : '0;
-        in_slot_d = slot_cycle_d < SLOT_BITS'(GUARD_START);
-        guard_start_d = slot_cycle_d == SLOT_BITS'(GUARD_START);
+        in_slot_d = slot_cycle_d < SLOT_BITS'(JOIN);
+        guard_start_d = slot_cycle_d == SLOT_BITS'(JOIN);
 
         // Close the first pass when the last row leaves its slot
         pass_done_d = pass_done || (slot_run_d && cal_row_d == ROW_BITS'(ROWS - 1) && guard_start_d);
@@ -125,10 +136,22 @@ module sequencer #(
         assign guard_d[r] = (own_slot_d[r] && guard_start_d) || count > GUARD_BITS'(1);
     end
 
-    // Grant a read once the previous one reaches its last cycle
+    // Hold reads for SETTLE_CYCLES after the first pass, because a dark log
+    // node released from VREF reaches its level with a time constant of about
+    // 435 us at 10 pA.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)                       settle_count <= '0;
+        else if (pass_done_d && !pass_done) settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
+        else if (settle_count != '0)        settle_count <= settle_count - 1'b1;
+    end
+
+    assign reads_open = pass_done && settle_count <= SETTLE_BITS'(1);
+
+    // Take a read once the previous one reaches its last cycle
     always_comb begin
         busy_d = guard_d | (own_slot_d & {ROWS{in_slot_d}});
-        grant = read_req && pass_done && !read_continues && !busy_d[read_row];
+        read_ready = reads_open && !read_continues && !busy_d[read_row];
+        grant = read_req && read_ready;
         read_active_d = read_continues || grant;
         active_row_d = grant ? read_row : active_row;
         read_cycle_d = grant ? '0 : (read_continues ? read_cycle + 1'b1 : read_cycle);
@@ -136,6 +159,9 @@ module sequencer #(
     end
 
     // Registered state and row lines
+    // Reset raises CALS and CALSB on every row, so SR and SP tie each log node
+    // to VREF. Left floating, a dark node is pumped to about 1.1 V by the
+    // follower's well as the supply ramps, and only its photocurrent brings it back.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             cal_row <= ROW_BITS'(ROWS - 1);
@@ -150,7 +176,7 @@ module sequencer #(
             selb <= '1;
             calg <= '0;
             cald <= '0;
-            cals <= '0;
+            cals <= '1;
             calsb <= '1;
             sample <= 1'b0;
             sample_row <= '0;

@@ -6,34 +6,43 @@
 `define SEQUENCER_PROGRAM "tests/cases/reads_function.mem"
 `endif
 
+// The Icarus shim of d_cosim passes no more than 32 bits of a port, so every
+// group of row lines leaves in a port of its own.
 module sequencer_cosim (
-    input  logic [1:0]   controls,
-    output logic [100:0] lines
+    input  logic [1:0]  controls,
+    output logic [15:0] sel,
+    output logic [15:0] selb,
+    output logic [15:0] calg,
+    output logic [15:0] cald,
+    output logic [15:0] cals,
+    output logic [15:0] calsb,
+    output logic        sample,
+    output logic [3:0]  sample_row
 );
 
     localparam int ENTRIES = 64;
     localparam logic [27:0] END_OF_PROGRAM = 28'hfff_ffff;
 
     logic        clk, rst_n;
-    logic        cal_en, read_req, read_grant, sample;
-    logic [3:0]  read_row, sample_row;
-    logic [15:0] sel, selb, calg, cald, cals, calsb;
+    logic        cal_en, read_req, read_ready, read_grant;
+    logic [3:0]  read_row;
 
     assign clk = controls[0];
     assign rst_n = controls[1];
 
     sequencer dut (.*);
 
-    // Bit 0 is SEL0, and bit 100 is SROW3
-    assign lines = {sample_row, sample, calsb, cals, cald, calg, selb, sel};
-
     // Load the program
+    // A plusarg names the program because ngspice's parser mangles a quoted
+    // define or an equals sign in the model's sim_args (+program+PATH).
     logic [27:0] program_words [ENTRIES];
+    string       program_path;
 
     initial begin
         for (int i = 0; i < ENTRIES; i++) program_words[i] = END_OF_PROGRAM;
-        $readmemh(`SEQUENCER_PROGRAM, program_words);
-        $display("sequencer_cosim: program %s", `SEQUENCER_PROGRAM);
+        if (!$value$plusargs("program+%s", program_path)) program_path = `SEQUENCER_PROGRAM;
+        $readmemh(program_path, program_words);
+        $display("sequencer_cosim: program %s", program_path);
     end
 
     // Step through the program
@@ -47,6 +56,7 @@ module sequencer_cosim (
     assign earliest = word[27:8];
     assign set_only = word[5];
 
+    // Hold each request until the edge that takes it
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle <= 0;
@@ -57,7 +67,7 @@ module sequencer_cosim (
         end else begin
             cycle <= cycle + 1;
             if (read_req) begin
-                if (read_grant) begin
+                if (read_ready) begin
                     read_req <= 1'b0;
                     index <= index + 1;
                 end
@@ -75,7 +85,7 @@ module sequencer_cosim (
 
     // Report progress
     always @(posedge clk) begin
-        if (rst_n && read_grant) $display("sequencer_cosim: cycle %0d grant row %0d", cycle, read_row);
+        if (rst_n && read_req && read_ready) $display("sequencer_cosim: cycle %0d read row %0d", cycle + 1, read_row);
         if (rst_n && sample) $display("sequencer_cosim: cycle %0d sample row %0d", cycle, sample_row);
         if (rst_n && dut.slot_run && dut.slot_cycle == '0)
             $display("sequencer_cosim: cycle %0d slot row %0d", cycle, dut.cal_row);

@@ -5,25 +5,29 @@
 module sequencer_tb;
 
     parameter int SLOT_SPACING = 1024;
+    parameter int SETTLE_CYCLES = 20000;
 
     localparam int ROWS = 16;
-    localparam int GUARD_CYCLES = 2048;
-    localparam int GUARD_START = 485;
-    localparam int FIRST_READ = GUARD_START + GUARD_CYCLES;
+    localparam int GUARD_CYCLES = 5120;
+    localparam int JOIN = 685;
+    localparam int FIRST_READ = JOIN + GUARD_CYCLES;
     localparam int IDLE = 1 << 30;
-    localparam int LONGEST_WAIT = ROWS * SLOT_SPACING + FIRST_READ;
+    localparam int ROUND = ROWS * SLOT_SPACING;
+    localparam int LONGEST_WAIT = ROUND + SETTLE_CYCLES + FIRST_READ;
+    localparam int RELEASE_EDGES = 3;
 
     logic            clk = 1'b0;
     logic            rst_n = 1'b1;
     logic            cal_en = 1'b1;
     logic            read_req = 1'b0;
     logic [3:0]      read_row = '0;
+    logic            read_ready;
     logic            read_grant;
     logic [ROWS-1:0] sel, selb, calg, cald, cals, calsb;
     logic            sample;
     logic [3:0]      sample_row;
 
-    sequencer #(.SLOT_SPACING(SLOT_SPACING)) dut (.*);
+    sequencer #(.SLOT_SPACING(SLOT_SPACING), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (.*);
 
     always #50 clk = !clk;
 
@@ -55,6 +59,7 @@ module sequencer_tb;
     int slot_starts = 0;
     int calibrated [$];
     bit pass_seen = 1'b0;
+    int pass_end_cycle = 0;
     logic [ROWS-1:0] calsb_before = '1;
 
     // Per-cycle rule violations
@@ -66,6 +71,21 @@ module sequencer_tb;
     int bad_read_shape = 0;
     int bad_slot_shape = 0;
     int bad_early_read = 0;
+    int bad_reset_state = 0;
+    int bad_ready = 0;
+    int reset_cycles_checked = 0;
+
+    // Reset synchronizer, released at the third edge after rst_n rises
+    int release_edges = 0;
+    bit take_expected = 1'b0;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) release_edges = 0;
+        else if (release_edges < RELEASE_EDGES) release_edges++;
+    end
+
+    // A read is taken at the edge where read_req and read_ready are both high
+    always @(posedge clk) take_expected = read_req && read_ready;
 
     task automatic clear_reference();
         for (int r = 0; r < ROWS; r++) begin
@@ -92,7 +112,13 @@ module sequencer_tb;
 
     // Icarus gets $isunknown wrong on a concatenation, so reduce with XOR instead
     function automatic bit outputs_unknown();
-        return (^{read_grant, sel, selb, calg, cald, cals, calsb, sample, sample_row}) === 1'bx;
+        return (^{read_ready, read_grant, sel, selb, calg, cald, cals, calsb, sample, sample_row}) === 1'bx;
+    endfunction
+
+    // In reset, SR and SP of every row tie the log node to VREF
+    function automatic bit reset_state();
+        return sel == '0 && selb == '1 && calg == '0 && cald == '0 && cals == '1 && calsb == '1 &&
+               !sample && !read_grant && !read_ready;
     endfunction
 
     event checked;
@@ -102,7 +128,10 @@ module sequencer_tb;
         int age, row;
 
         cycle++;
-        if (rst_n) begin
+        if (!rst_n || release_edges < RELEASE_EDGES) begin
+            reset_cycles_checked++;
+            if (!reset_state() || outputs_unknown()) bad_reset_state++;
+        end else begin
             cycles_checked++;
 
             // Track slots and guards
@@ -119,14 +148,18 @@ module sequencer_tb;
             if (rises != '0) begin
                 row = row_of(rises);
                 rise_cycle[row] = cycle;
-                if (calibrated.size() == ROWS && row == ROWS - 1) pass_seen = 1'b1;
+                if (calibrated.size() == ROWS && row == ROWS - 1 && !pass_seen) begin
+                    pass_seen = 1'b1;
+                    pass_end_cycle = cycle;
+                end
             end
 
             // Track reads
+            if (read_grant != take_expected) bad_ready++;
             if (read_grant) begin
                 read_age = 0;
                 granted_row = read_row;
-                if (!pass_seen) bad_early_read++;
+                if (!pass_seen || cycle - pass_end_cycle < SETTLE_CYCLES) bad_early_read++;
             end else if (read_age != IDLE) begin
                 read_age++;
             end
@@ -143,7 +176,7 @@ module sequencer_tb;
 
             age = (slot_row < 0) ? IDLE : slot_age(slot_row);
             own = (slot_row < 0) ? '0 : ROWS'(1) << slot_row;
-            if (calsb != ~(own & {ROWS{age < GUARD_START}}) ||
+            if (calsb != ~(own & {ROWS{age < JOIN}}) ||
                 calg != (own & {ROWS{age >= 1 && age < 483}}) ||
                 cald != (own & {ROWS{age >= 2 && age < 484}}) ||
                 cals != (own & {ROWS{age >= 3 && age < 484}}))
@@ -196,9 +229,7 @@ module sequencer_tb;
     task automatic apply_reset();
         #10 rst_n = 1'b0;
         #10;
-        check("reset idles every row at once",
-              sel == '0 && selb == '1 && calg == '0 && cald == '0 && cals == '0 && calsb == '1 &&
-              !sample && !read_grant);
+        check("reset ties every log node to VREF at once", reset_state());
         check("reset leaves no unknown output",
               !outputs_unknown());
         wait_cycles(3);
@@ -206,7 +237,7 @@ module sequencer_tb;
         rst_n = 1'b1;
     endtask
 
-    // Read after reset waits for a whole pass
+    // Read after reset waits for a whole pass and the settling time
     task automatic check_first_pass(input string name);
         int latency;
         bit in_order;
@@ -214,10 +245,13 @@ module sequencer_tb;
         in_order = calibrated.size() >= ROWS;
         for (int r = 0; r < ROWS && in_order; r++) in_order = calibrated[r] == r;
         check({name, ": full pass in row order before the first read"}, in_order && pass_seen);
+        check($sformatf("%s: first read %0d cycles after the pass", name, SETTLE_CYCLES),
+              pass_seen && cycle - pass_end_cycle == SETTLE_CYCLES);
         wait_cycles(20);
     endtask
 
     int row, next_row, latency, start, expected, seen_starts, worst;
+    int target, reads, target_starts, last_start, period, longest, shortest, late_resumes;
     int reset_cycles [3] = '{1, 3, 200};
 
     initial begin
@@ -256,7 +290,7 @@ module sequencer_tb;
         $display("own-row reads at the end of each slot");
         for (int k = 0; k < 20; k++) begin
             wait_slot_start(row);
-            wait_slot_cycle(row, GUARD_START - 20 + k);
+            wait_slot_cycle(row, JOIN - 20 + k);
             start = slot_age(row);
             read(row, latency);
             check($sformatf("own-row read at slot cycle %0d waits to the guard end", start),
@@ -267,9 +301,9 @@ module sequencer_tb;
         $display("other-row reads during each slot");
         for (int k = 0; k < 20; k++) begin
             wait_slot_start(row);
-            wait_slot_cycle(row, GUARD_START - 20 + k);
+            wait_slot_cycle(row, JOIN - 20 + k);
             read((row + 8) % ROWS, latency);
-            check($sformatf("other-row read at slot cycle %0d runs during the slot", GUARD_START - 20 + k),
+            check($sformatf("other-row read at slot cycle %0d runs during the slot", JOIN - 20 + k),
                   latency == 1);
         end
 
@@ -281,6 +315,38 @@ module sequencer_tb;
             if (i > 0) check($sformatf("back-to-back read %0d follows after 16 cycles", i), latency == 16);
             else check("first read of the burst is granted at once", latency == 1);
         end
+
+        // One row read back to back for three rounds
+        $display("back-to-back reads of one row for three rounds");
+        wait_slot_start(row);
+        target = (row + 3) % ROWS;
+        reads = 0;
+        target_starts = 0;
+        last_start = start_cycle[target];
+        longest = 0;
+        shortest = IDLE;
+        late_resumes = 0;
+        start = cycle;
+        while (target_starts < 4 && cycle < start + 4 * ROUND) begin
+            read(target, latency);
+            reads++;
+            if (start_cycle[target] != last_start) begin
+                target_starts++;
+                if (target_starts > 1) begin
+                    period = start_cycle[target] - last_start;
+                    if (period > longest) longest = period;
+                    if (period < shortest) shortest = period;
+                end
+                last_start = start_cycle[target];
+                if (slot_age(target) != FIRST_READ) late_resumes++;
+            end
+        end
+        $display("%0d reads of row %0d, slot period %0d to %0d cycles", reads, target, shortest, longest);
+        check("slot of a row read back to back comes round every round plus at most one read",
+              target_starts == 4 && shortest >= ROUND && longest <= ROUND + 16);
+        check("reads of that row resume at the guard end", late_resumes == 0);
+        check("reads of that row run back to back outside its slot and guard",
+              reads >= 3 * (ROUND - FIRST_READ) / 16);
 
         // Random reads
         $display("random reads");
@@ -330,18 +396,22 @@ module sequencer_tb;
 
         // Per-cycle rules over the whole run
         wait_cycles(100);
-        $display("%0d cycles checked", cycles_checked);
+        $display("%0d cycles checked, %0d in reset", cycles_checked, reset_cycles_checked);
+        check("reset state held until the synchronizer releases", bad_reset_state == 0);
         check("no unknown output after reset", bad_unknown == 0);
+        check("reads taken exactly where read_req meets read_ready", bad_ready == 0);
         check("cals and calsb never high together", bad_cals_overlap == 0);
         check("no select of a row in its slot or guard", bad_select_in_slot == 0);
         check("at most one row selected", bad_one_hot == 0);
         check("select and sample strobe at read cycle 15 for the right row", bad_read_shape == 0);
         check("slot phases on the right cycles", bad_slot_shape == 0);
         check("no read before the first pass", bad_early_read == 0);
-        if (bad_select_in_slot + bad_read_shape + bad_slot_shape + bad_unknown != 0)
-            $display("violations: unknown %0d, overlap %0d, select %0d, one-hot %0d, read %0d, slot %0d, early %0d",
+        if (bad_select_in_slot + bad_read_shape + bad_slot_shape + bad_unknown + bad_cals_overlap +
+            bad_one_hot + bad_early_read + bad_reset_state + bad_ready != 0)
+            $display({"violations: unknown %0d, overlap %0d, select %0d, one-hot %0d, read %0d, slot %0d, ",
+                      "early %0d, reset %0d, ready %0d"},
                      bad_unknown, bad_cals_overlap, bad_select_in_slot, bad_one_hot, bad_read_shape,
-                     bad_slot_shape, bad_early_read);
+                     bad_slot_shape, bad_early_read, bad_reset_state, bad_ready);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "sequencer rules test failed");

@@ -24,21 +24,10 @@ A dark log node is pulled down three times in each slot, and it recovers with it
 
 The join is the largest part. SR leaves MS at VREF, 0.17 V below a 10 pA log node, and MS carries about 10 fF or more of ML's source, SR and SP. When SP closes, that charge is shared with the log node. The 3 mV dip of the float alone would have left under 2 mV.
 
-## Proposed fix
+## Fix
 
-The cells and the sequencer were not changed. The fix below was tried on copies of the guard deck outside the configuration, with only the second slot's CALSB edge moved.
+CALSB now rises at cycle 685, 200 cycles after CALS and CALD fall. With D back at VDD and SR open, ML charges MS up towards a dark pixel's level before the join, so the join shares little charge. SP was narrowed from W 1 to W 0.42, which shrinks its channel charge at the slot start, and the guard was lengthened to 5120 cycles. The tables above were measured before these changes.
 
-Raise CALSB 200 cycles after CALS and CALD fall (cycle 685 instead of 485). With D back at VDD and SR open, ML charges MS up towards a dark pixel's level before the join, so the join shares little charge. Then lengthen the guard to 3200 cycles.
+The guard bench with the fix (`signoff sim signoff/ditcal.toml guard --corner CORNER`, schematic) reads the 10 pA log node 1.55, 1.16 and 1.80 mV below its settled value at tt, ss_cold and ff_hot at the end of the guard, inside the 2 mV budget. The steps at 10 pA and ff_hot are now -2.75 mV at the slot start, -4.89 mV over the longer float and +2.76 mV at the join.
 
-| Corner | Error after 2048 cycles, join at 485 (mV) | Error after 2048 cycles, join at 685 (mV) | Cycles to within 2 mV, join at 685 |
-|---|---|---|---|
-| tt, 10 pA | -10.67 | -1.89 | 1754 |
-| tt, 30 pA | -4.91 | -2.09 | 2104 |
-| ss_cold, 10 pA | -10.28 | -2.49 | 3154 |
-| ss_cold, 30 pA | -4.65 | -2.06 | 2104 |
-| ff_hot, 10 pA | -11.87 | -2.65 | 3154 |
-| ff_hot, 30 pA | -5.41 | -2.53 | 2404 |
-
-At ff_hot a wait of 25, 50, 100 and 400 cycles leaves -6.2, -4.8, -3.6 and -2.2 mV at 10 pA. The slot grows from 512 to 712 cycles, and the float is 20 us longer, which a bright pixel recovers from in a few microseconds. Without the later join, the guard must be about 10000 cycles (1 ms) to reach 2 mV at 10 pA.
-
-A dummy switch on the log node gated by CALS does not help. CALS falls one cycle before CALSB rises, so the dummy gives its charge back before the join.
+A dummy switch on the log node gated by CALS does not help. CALS falls before CALSB rises, so the dummy gives its charge back before the join.

@@ -1,0 +1,71 @@
+# Ditcal
+
+Ditcal is a logarithmic pixel column for a SKY130 wide-dynamic-range image sensor. Sixteen self-calibrating pixels convert photocurrents from 10 pA to 100 nA into a voltage that falls by a fixed step per decade. A cascode column source loads the selected pixel's follower, and a two-stage Miller buffer in unity gain drives the 2 pF sampling capacitor of the next stage. A bias block derives every reference from one 5 uA bench current, and a SystemVerilog sequencer drives the 96 row lines. Any row can be read at any time, 1.5 us after its select, while other rows calibrate in the background.
+
+```
+   IBIAS 5 uA ─► bias ──► VBK, VBC ──► column_source ──┐ (2 uA into COL)
+                   ├────► IREF 1 nA ─────────────┐      │
+                   ├────► VREF 0.45 V ─────────┐ │      │
+                   └────► VBN (buffer)         │ │      │
+  photodiode ─► PD[r] ┐                        │ │      │
+  sequencer ─► row    ├─ pixel r (x16, core) ──┴─┴──────┴── COL ─► buffer ─► OUT ─► 2 pF
+  drivers  (6 lines) ─┘
+```
+
+Each pixel stores on an inversion-mode capacitor the gate voltage at which its subthreshold load ML carries the 1 nA reference with its source at VREF, so every pixel reads VREF at 1 nA whatever ML's threshold. Its lvt PMOS follower sits in its own n-well and reaches the column through a transmission gate. A keep-alive source, the column source's own unit, holds every idle follower at the column current, so row select does not move the charge on the log node.
+
+## Results
+
+@RESULTS@
+
+## Using it
+
+You need the tools of the `chip` machine: ngspice 45, xschem, Icarus Verilog, Python 3 with NumPy, pytest and matplotlib, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the leaf cells, runs the column at typical (conformity bench) and prints its transfer at the 16 light levels |
+| `make test` | runs the script tests (pytest), the sequencer's rules test in Icarus and `signoff run signoff/ditcal.toml` |
+| `make sequencer-test` | runs the sequencer's rules test alone |
+| `signoff sim signoff/ditcal.toml BENCH --corner tt` | runs one bench at one corner while you design |
+
+CI (`.ci/run`) installs the Python packages, checks that the tools are there, prints the open list and calls `make test`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/pixel.sch, column_source.sch, buffer.sch, bias.sch | leaf cells, each device with the reason for its size |
+| cells/core.spice | sixteen pixels and the column source |
+| cells/column.spice | core, buffer, bias and the estimated wire loads |
+| rtl/sequencer.sv | row sequencer |
+| rtl/sequencer_cosim.sv | sequencer with a read program, for d_cosim |
+| benches/ | ngspice decks and their Python measurement scripts |
+| signoff/ditcal.toml | the configuration, which includes the locked limits |
+| signoff/pending | rows and parts not met or not built yet |
+| doc/design_review.rst | review findings and the runs that cover them |
+| doc/notes/ | design failures met on the way, with cause and fix |
+
+## Sequencer
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk, rst_n | input | 1 | 10 MHz clock and asynchronous reset |
+| cal_en | input | 1 | background calibration |
+| read_req, read_row | input | 1, 4 | request a read of a row |
+| read_ready | output | 1 | a read of read_row can start on the next edge |
+| read_grant | output | 1 | high in the first cycle of each read |
+| sel, selb, calg, cald, cals, calsb | output | 16 each | row lines |
+| sample, sample_row | output | 1, 4 | strobe 1.5 us after select, and the row sampled |
+
+| Parameter | Default | Description |
+|---|---|---|
+| SLOT_SPACING | 1024 | cycles from one slot start to the next, so a round of 16 rows takes 1.64 ms |
+| GUARD_CYCLES | 5120 | cycles after a slot during which its row is not read |
+| SETTLE_CYCLES | 20000 | cycles after the first calibration pass before any read |
+
+A calibration slot lasts 685 cycles and slots start every SLOT_SPACING cycles. Within a slot CALSB falls at cycle 0, CALG is high from cycle 1 to 483, CALD from 2 to 484, CALS from 3 to 484, and CALSB rises at cycle 685. A read of a row waits during its slot and a guard of GUARD_CYCLES after it, because a dark log node recovers from its slot with a time constant of about 450 us. Reads of other rows go on during a slot. A read is taken on the clock edge where read_req and read_ready are both high, and the host may change read_row until then. If a row's slot falls due while that row is being read, the read finishes, the slot starts, and further reads of the row wait, so reads of one row back to back delay its slot by one read at most.
+
+In reset every row holds CALS and CALSB high, which ties each log node to VREF while the supply ramps. Outside reset CALS and CALSB are never high together. After reset one calibration pass runs whatever cal_en is, and no read is taken until SETTLE_CYCLES after the pass, so that a dark log node released from VREF has reached its level. If the clock stops, the row lines hold their state, and a row stopped inside its slot keeps its log node floating.
+
+The function bench runs the whole column with this RTL in d_cosim (Icarus), from a supply ramp with every stored gate at 0 V. Its read program is tests/cases/reads_function.mem. A corner takes about 3 minutes of CPU time.
