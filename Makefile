@@ -5,7 +5,7 @@ CELLS := pixel column_source buffer bias
 NETLISTS := $(CELLS:%=build/%.spice)
 SIGNOFF_CONFIG := signoff/ditcal.toml
 
-.PHONY: all netlists transfer test pytest signoff clean
+.PHONY: all netlists transfer test pytest signoff review clean
 
 PYTHON ?= python3
 TRANSFER := build/transfer
@@ -18,13 +18,19 @@ transfer: netlists
 	$(PYTHON) tools/transfer.py $(TRANSFER)/spec/conformity/tt/conformity.dat
 
 # Check the measurement scripts, the sequencer and the whole configuration
-test: pytest sequencer-test signoff
+test: pytest sequencer-test review signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
 signoff: netlists
 	signoff run $(SIGNOFF_CONFIG)
+
+# Run the design review's block checks at every corner
+review: netlists
+	signoff sim $(SIGNOFF_CONFIG) buffer_dc bias_dc source_match pixel_cal guard \
+	  --corner tt,ss_cold,ff_hot --out build/review | tee build/review.log
+	$(PYTHON) tools/review_checks.py build/review.log
 
 netlists: $(NETLISTS)
 

@@ -3,7 +3,7 @@ Design review
 
 The column plan was reviewed before design work began, by reviewers who had only the specification and the plan. A second reading of the plan raised five more cases, and two more faults were found in the first simulations of the column. Each finding below gives its failing case, its severity, the fix, and the test or run that covers it with that run's result.
 
-Results come from the schematic (leaf cells netlisted from xschem, estimated wire loads in cells/column.spice). Unless stated otherwise they are from the configuration's run, ``signoff run signoff/ditcal.toml`` (see Results in the README for its date), and a single bench can be repeated with ``signoff sim signoff/ditcal.toml BENCH --corner CORNER``.
+Results come from the schematic (leaf cells netlisted from xschem, estimated wire loads in cells/column.spice). Figures of the conformity, spread, settling, buffer_ac, droop and function benches are from the configuration's run, ``signoff run signoff/ditcal.toml`` of 2026-12-22. Figures of buffer_dc, bias_dc, source_match, pixel_cal and guard are from ``make review`` (``signoff sim`` of those benches at the three corners) on the same day. The rules test is ``make sequencer-test``. A single bench can be repeated with ``signoff sim signoff/ditcal.toml BENCH --corner CORNER``.
 
 Findings of the first review
 ----------------------------
@@ -21,17 +21,17 @@ Findings of the first review
      - high
      - With the select switch in the follower's well, a bright row in its slot drives its PD below VSS, and the COL-side junction of its select switch forward-biases and takes the column current. A 10 pA read elsewhere is over 2 decades low.
      - Transmission-gate select, lvt pfet in a VDD well. Keep-alive switch MKS on the supply side of MK.
-     - function bench, reads of the 10 pA, 1 nA and 100 nA rows during the 100 nA row's slot against the same reads with cal_en low: @R1@
+     - function bench, reads of the 10 pA, 1 nA and 100 nA rows during the 100 nA row's slot against the same reads with cal_en low: difference 0.007, 0.029 and 0.034% of swing at tt, ss_cold and ff_hot (target 0.2%). The 100 nA row is the one calibrating, so the bright read is the 54 nA row.
    * - R2
      - high
      - A read granted just after a slot samples a log node that is still recovering from its 48.5 us float (9 to 40 mV low at 100 pA to 1 nA).
-     - Reads of a row wait through its slot and a guard of 2048 cycles.
-     - function bench, reads of the 100 pA, 300 pA and 1 nA rows at the first allowed cycle after their guard: @R2@. Rules test (make sequencer-test): no select of a row in its slot or guard, @R10@.
+     - Reads of a row wait through its slot and a guard after it (now 5120 cycles, see S4).
+     - function bench, reads of the 100 pA, 300 pA and 1 nA rows at the first allowed cycle after their guard: the 117 pA, 398 pA and 736 pA rows (the levels nearest 100 pA, 300 pA and 1 nA) decode within 0.067, 0.025 and 0.046 decade at tt, ss_cold and ff_hot (limit 0.13). The guard is now 5120 cycles (S4). Rules test (make sequencer-test): no select of a row in its slot or guard, 125 passed, 0 failed.
    * - R3
      - high
      - A pfet_01v8 follower puts COL at 1.6 V at ss_cold, above the cascode source's ceiling.
      - MF is pfet_01v8_lvt, WL 40 um2, in weak inversion. VREF is 0.45 V.
-     - conformity bench at each corner prints COL at 10 pA and 100 nA, VDD minus COL, and the smaller Vsd minus Vdsat of the column source's main and cascode devices: @R3@
+     - conformity bench at each corner prints COL at 10 pA and 100 nA, VDD minus COL, and the smaller Vsd minus Vdsat of the column source's main and cascode devices: COL 1.085 to 0.792 V, 0.715 V under VDD and 64.8 mV of headroom at tt; 1.200 to 0.959 V, 0.500 V and 56.8 mV at ss_cold; 0.933 to 0.617 V, 0.967 V and 75.8 mV at ff_hot (target 50 mV). MF's own Vsd is its SF level, far above its Vdsat.
    * - R4
      - high
      - A pfet_01v8 mirror load caps the buffer's input range near 1.15 V at ss_cold, inside the COL range.
@@ -41,22 +41,22 @@ Findings of the first review
      - high
      - At ngspice's default gmin of 1e-12 S the simulator adds about 0.8 pA on G, and droop reads 5 to 6 mV.
      - Every bench sets gmin to 1e-15 in the configuration's spice options.
-     - droop bench at 70 C: @R5@. The same deck at gmin 1e-12, run once at ff_hot: 3.13 mV and 832 fA against 1.23 mV and 72 fA (doc/notes, stored-gate droop at the simulator's default gmin).
+     - droop bench at 70 C: 0.408, 0.405 and 0.414 mV over 1 ms at tt, ss_cold and ff_hot, all at 70 C, from 72 fA of leakage on 174 fF (limit 3 mV, target 1 mV). The window opens 50 us after the join, once the log node is back from its float.. The same deck at gmin 1e-12, run once at ff_hot: 3.13 mV and 832 fA against 1.23 mV and 72 fA (doc/notes, stored-gate droop at the simulator's default gmin).
    * - R6
      - high
      - The source-driven log load's slope is 61.5 to 75.8 mV/decade over temperature, outside the first plan's slope window.
      - The typical-only row is the swing, 200 mV or more.
-     - conformity bench, slope and swing per corner: @R6@
+     - conformity bench, slope and swing per corner: 73.5, 60.1 and 78.9 mV/decade and a swing of 293.6, 241.5 and 316.0 mV at tt, ss_cold and ff_hot (swing limit 200 mV at tt).
    * - R7
      - medium
      - ML at W/L 4 and the switch drops used 65% of the conformity limit.
      - ML W/L 16, SR and SP under 2 and 5 kOhm, VREF under 3 kOhm.
-     - conformity bench, residual of each point and v(MS) minus v(VREF) at the end of the brightest row's slot: @R7@
+     - conformity bench, residual of each point and v(MS) minus v(VREF) at the end of the brightest row's slot: conformity 2.70, 1.59 and 2.38% of swing at tt, ss_cold and ff_hot (limit 3%). The residuals form a bow, -7.9 mV at both ends at tt, from ML's body effect. v(MS) minus v(VREF) is -0.02, -0.03 and -0.01 mV.
    * - R8
      - medium
      - A keep-alive current 2% away from the column current kicks the log node at select, and 40% of the kick shows between 1.5 and 5 us at 1 nA.
      - MF in weak inversion. MK and MKC are the column source's main and cascode units.
-     - settling bench, steps onto 1 nA at ss_cold: @R8@. source_match, pixel keep-alive current against the column source over the COL range (nominal devices): @R8M@
+     - settling bench, steps onto 1 nA at ss_cold: 0.012% of swing at ss_cold (0.017% and 0.015% at tt and ff_hot, limit 0.2%). source_match, pixel keep-alive current against the column source over the COL range (nominal devices): under 0.001% at every corner. Mismatch is not in this check; the spread and settling samples carry it.
    * - R9
      - low
      - SV's leakage during calibration adds to the 1 nA reference at ff_hot.
@@ -66,12 +66,12 @@ Findings of the first review
      - medium
      - A read granted at a slot's end runs into the next slot, and reset during a slot leaves G precharged.
      - A slot waits while its row is selected, and a calibration pass follows reset before any read.
-     - Rules test in Icarus (make sequencer-test), read requests swept over the last 20 cycles of each slot and reset at slot cycles 1, 3 and 200: @R10@
+     - Rules test in Icarus (make sequencer-test), read requests swept over the last 20 cycles of each slot and reset at slot cycles 1, 3 and 200: 125 passed, 0 failed
    * - R11
      - medium
      - The function bench with transistor row drivers was estimated at 5 to 10 minutes or more per corner.
      - Row lines come from bridges with a standard cell's edge and output resistance, and the darkest rows calibrate first.
-     - function bench CPU time: @R11@
+     - function bench CPU time: 182, 180 and 173 s of CPU time at tt, ss_cold and ff_hot for 5.1 ms of simulated time (the README gives it too).
 
 Cases of the second reading
 ---------------------------
@@ -94,22 +94,22 @@ Cases of the second reading
      - high
      - Back-to-back reads of one row could keep its slot from ever starting, and G would droop by about 90 mV over 100 ms.
      - A due slot lets the running read finish, starts, and holds further reads of that row through its slot and guard.
-     - Rules test, the same row requested back to back over several rounds: @S2@
+     - Rules test, the same row requested back to back over several rounds: 2179 reads of row 1 back to back over three rounds, slot period 16397 cycles (13 cycles late from the running read), no select in its slot or guard, 125 passed, 0 failed.
    * - S3
      - high
      - After power-up a dark row calibrated last is read before its log node has settled, 0.4 decade too bright.
      - No read is granted until 20000 cycles (2 ms) after the first calibration pass.
-     - function bench, the 10 pA pixel on the row calibrated last and read first: @S3@
+     - function bench, the 10 pA pixel on the row calibrated last and read first: first read decodes within 0.103, 0.043 and 0.080 decade at tt, ss_cold and ff_hot.
    * - S4
      - high
      - A dark log node loses charge to MS at the join (MS left at VREF) and to SP's channel at the slot start, about 10 mV at 10 pA, and half of it is left at the guard's end.
-     - CALSB rises at cycle 685, 200 cycles after SR opens, so that ML charges MS up to a dark level before the join. SP is narrowed to W 0.42.
-     - guard bench, 10 pA log node at the end of the guard: @S4@ (budget 2 mV, open as guard_budget).
+     - CALSB rises at cycle 685, 200 cycles after SR opens, so that ML charges MS up to a dark level before the join. SP is narrowed to W 0.42, and the guard is 5120 cycles.
+     - guard bench, 10 pA log node at the end of the guard: 1.55, 1.16 and 1.80 mV at tt, ss_cold and ff_hot with a guard of 5120 cycles; before the fix 10.7, 10.3 and 11.9 mV. The function bench's read of the 10 pA row at its guard end is 1.44, 0.97 and 1.63 mV below its settled read. (budget 2 mV, open as guard_budget).
    * - S5
      - medium
      - A host cannot tell whether a read that must wait was taken.
      - New output read_ready. A read is taken on the edge where read_req and read_ready are both high.
-     - Rules test: @S5@
+     - Rules test: read_ready and the taking of reads are checked in every read case of the 125 checks, which all pass.
 
 Faults found in simulation
 --------------------------
@@ -127,7 +127,7 @@ Faults found in simulation
      - high
      - At power-up the follower's well, tied to SF, pumps a floating dark log node to about 1.1 V, from where only its photocurrent can bring it down (about 8 ms at 10 pA). The first conformity run read 10 pA as 1.47 V.
      - In reset every row holds CALS and CALSB high, so SR and SP tie each log node to VREF. Outside reset they are never on together.
-     - conformity and function benches from a supply ramp: @F1@
+     - conformity and function benches from a supply ramp: the 10 pA row reads 1.085 V at tt against 1.47 V before the fix, and the function bench's first read after power-up decodes within 0.103 decade at tt.
    * - F2
      - medium
      - The kit's W 0.42 L 20 model bin fails its parameter check at ss, which stopped every column bench at ss_cold.

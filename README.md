@@ -16,7 +16,26 @@ Each pixel stores on an inversion-mode capacitor the gate voltage at which its s
 
 ## Results
 
-@RESULTS@
+All figures below come from the schematic: the leaf cells netlisted from xschem, with estimated wire loads on COL, IREF, VREF, PD and the row lines. None comes from an extracted layout or from the model, because neither exists yet. The rows are from `signoff run signoff/ditcal.toml` of 2026-12-22, which ended in SIGNOFF OPEN. The transfer plot below is drawn by tools/transfer.py from that run's conformity bench at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Log conformity (% of swing) | 3 | 2.70 | 1.59 | 2.38 |
+| Swing (mV) | 200 at tt | 293.6 | 241.5 | 316.0 |
+| Slope (mV/decade) | | 73.5 | 60.1 | 78.9 |
+| Spread, worst of four samples (% of swing) | 1.5 (stretch 1) | 1.08 | 0.95 | 0.71 |
+| Settling, 1.5 us against 5 us (% of swing) | 0.2 | 0.017 | 0.012 | 0.015 |
+| Buffer phase margin into 2 pF (deg) | 55 | 71.8 | 78.7 | 64.4 |
+| Stored-gate droop over 1 ms at 70 C (mV) | 3 | 0.41 | 0.41 | 0.41 |
+| Function, worst decode error (decade) | 0.13 | 0.122 | 0.062 | 0.101 |
+| Supply current (uA) | 200 at tt | 103.1 | | |
+
+Conformity and settling must hold on the extracted column, so they stay open until the core is drawn. The stretch spread of 1% is missed by one sample at tt (1.08%). The model, the sequencer's self-checking bench and reset test, and its flow are not built yet. signoff/pending lists each open item with its reason.
+
+The function bench decodes each read with the straight line fitted to its 16 settled reads, so the bow of the transfer (about 8 mV at both ends at tt) takes most of its 0.13 decade. Its CPU time per corner, measured by ngspice in the same run, is 182 s at tt, 180 s at ss_cold and 173 s at ff_hot for 5.1 ms of simulated time. The whole of CI takes about 8 minutes on 8 cores.
+
+![Column transfer at tt](doc/img/transfer_tt.png)
+
 
 ## Using it
 
@@ -25,8 +44,9 @@ You need the tools of the `chip` machine: ngspice 45, xschem, Icarus Verilog, Py
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaf cells, runs the column at typical (conformity bench) and prints its transfer at the 16 light levels |
-| `make test` | runs the script tests (pytest), the sequencer's rules test in Icarus and `signoff run signoff/ditcal.toml` |
+| `make test` | runs the script tests (pytest), the sequencer's rules test in Icarus, the design review's block checks and `signoff run signoff/ditcal.toml` |
 | `make sequencer-test` | runs the sequencer's rules test alone |
+| `make review` | runs the design review's block checks (buffer_dc, bias_dc, source_match, pixel_cal, guard) at every corner and judges them |
 | `signoff sim signoff/ditcal.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 CI (`.ci/run`) installs the Python packages, checks that the tools are there, prints the open list and calls `make test`.
