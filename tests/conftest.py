@@ -20,14 +20,28 @@ def write_table(path, header, rows):
     return path
 
 
-def run_script(name, path):
-    """Run a bench script on one file and return its exit code and figures."""
+def run_bench(name, *arguments, folder=None):
+    """Run a bench script as signoff would, with SIGNOFF_DIR only if given."""
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
-    result = subprocess.run([sys.executable, str(BENCHES / f"{name}.py"), str(path)],
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, str(BENCHES / f"{name}.py"), *map(str, arguments)],
                             capture_output=True, text=True, env=environment, cwd=ROOT)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def parse_figures(stdout):
+    """Read the name = number lines that a script prints."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         key, _, value = line.partition(" = ")
         figures[key] = float(value)
-    return result.returncode, figures
+    return figures
+
+
+def run_script(name, path):
+    """Run a bench script on one file and return its exit code and figures."""
+    result = run_bench(name, path)
+    return result.returncode, parse_figures(result.stdout)

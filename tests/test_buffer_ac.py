@@ -1,19 +1,17 @@
 """Buffer phase margin script"""
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "buffer_ac.py"
-CASES = ROOT / "tests" / "cases"
+import buffer_ac
+from conftest import CASES, parse_figures, run_bench
 
-sys.path.insert(0, str(ROOT / "benches"))
-import buffer_ac  # noqa: E402
+figures = parse_figures
+
+
+def run_script(*arguments, **options):
+    return run_bench("buffer_ac", *arguments, **options)
 
 
 def two_pole(frequency, dc_gain, pole1, pole2):
@@ -33,23 +31,6 @@ def write_loop(path, frequency, loop_gain):
     return path
 
 
-def run_script(*arguments, folder=None):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True, env=environment, cwd=ROOT)
-    print(result.stdout, result.stderr)
-    return result
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        values[name] = float(number)
-    return values
 
 
 FREQUENCY = np.logspace(1, 9, 321)

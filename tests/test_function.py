@@ -1,15 +1,16 @@
 """Column function script"""
-import os
 import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "function.py"
-CASES = ROOT / "tests" / "cases"
+from conftest import CASES, parse_figures, run_bench
+
+figures = parse_figures
+
+
+def run_script(*arguments, **options):
+    return run_bench("function", *arguments, **options)
+
 
 # Known answers of the stored case: a line of -70 mV per decade from 1.08 V at 10 pA,
 # with the reads during the slot off by +0.5, -1.2 and +0.3 mV, the second guard
@@ -18,21 +19,6 @@ SWING_MV = 280.0
 SLOPE_MV_DEC = 70.0
 
 
-def run_script(*arguments):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True, env=environment, cwd=ROOT)
-    print(result.stdout, result.stderr)
-    return result
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        values[name] = float(number)
-    return values
 
 
 def read_lines():
@@ -79,9 +65,7 @@ def test_stored_case(tmp_path):
 def test_signoff_folder(tmp_path):
     print("file found through SIGNOFF_DIR")
     write_case(tmp_path, read_lines())
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
-                            env=environment, cwd=ROOT)
+    result = run_script(folder=tmp_path)
     assert result.returncode == 0
     assert figures(result.stdout)["decode_error_dec"] == pytest.approx(0.07, rel=1e-4)
 
