@@ -4,6 +4,8 @@
 .include $ROOT/cells/column.spice
 
 * Slot and read timing
+* Slots are packed every 512 cycles, closer than the sequencer's spacing. A row
+* past cycle 484 holds only CALSB low, so it shares no line with the next slot.
 .param tcyc=100n tslot={512*tcyc} tfirst=20u tlen={16*tcyc}
 .param settle=3000u
 .param tread={tfirst+16*tslot+2048*tcyc+settle}

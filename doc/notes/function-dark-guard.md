@@ -10,7 +10,7 @@ Two things add up at the dark end. A dark log node leaves its slot several milli
 
 ## Fix
 
-The sequencer now raises CALSB at slot cycle 685, 200 cycles after CALS and CALD fall, and blocks reads of a row for 5120 cycles after that. The cells were not changed.
+The sequencer now raises CALSB at slot cycle 685, 200 cycles after CALS and CALD fall, and blocks reads of a row for 5120 cycles after that. SP was narrowed to W 0.42 in the same step (see the note Log node error after the calibration guard).
 
 Function bench, dark row read at its guard end (decode_error_dec, then guard_error_mv):
 
