@@ -8,7 +8,10 @@
 * past cycle 484 holds only CALSB low, so it shares no line with the next slot.
 .param tcyc=100n tslot={512*tcyc} tfirst=20u tlen={16*tcyc}
 .param settle=3000u
-.param tread={tfirst+16*tslot+2048*tcyc+settle}
+.param tbase={tfirst+16*tslot+2048*tcyc}
+.param tread={tbase+settle}
+.csparam tbase={tbase}
+.csparam tlen={tlen}
 
 * Same light on every row
 .param light=10p
@@ -73,14 +76,14 @@ while index < 3
   alterparam light = $&level
   alterparam settle = $&wait
   reset
-  let tread = 20e-6 + 16*51.2e-6 + 2048*100e-9 + wait
-  let tstop = tread + 16*1.6e-6 + 1e-6
+  let tread = tbase + wait
+  let tstop = tread + 16*tlen + 1u
   tran 0.1u $&tstop 0 50n
 
   * Sample each row 1.5 us after its select
   let row = 0
   while row < 16
-    let tsample = tread + row*1.6e-6 + 1.5e-6
+    let tsample = tread + row*tlen + 1.5u
     meas tran vsample find v(OUT) at=$&tsample
     echo "$&level $&row $&vsample" >> spread.dat
     let row = row + 1
