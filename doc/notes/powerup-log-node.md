@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first conformity run read the three darkest rows 120 to 380 mV high (10 pA read as 1.47 V, where the log law gives 1.09 V). The log node of the 10 pA pixel sat at 1.12 V after its calibration and fell by only 65 mV/ms.
+The first conformity run (`signoff sim signoff/ditcal.toml conformity --corner tt`, schematic) read the three darkest rows 120 to 380 mV high (10 pA read as 1.47 V, where the log law gives 1.09 V). The log node of the 10 pA pixel sat at 1.12 V after its calibration and fell by only 65 mV/ms.
 
 ## Cause
 
