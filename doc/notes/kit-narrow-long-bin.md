@@ -10,4 +10,4 @@ The kit's model bin for W 0.42 um and L 20 um gives a negative Pclm in the ss co
 
 ## Fix
 
-MNI and PO of the 1 nA cascade are now W 0.5 L 20, and the mirror diode PI was resized from W 28 to W 25 to bring IREF back near 1 nA (schematic, `signoff sim signoff/ditcal.toml bias_dc`, 0.94, 1.24 and 0.98 nA at tt, ss_cold and ff_hot in bias_dc).
+MNI and PO of the 1 nA cascade are now W 0.5 L 20, and the mirror diode PI was resized from W 28 to W 25 to bring IREF back near 1 nA (schematic, `signoff sim signoff/ditcal.toml bias_dc`, 0.94, 1.24 and 0.98 nA at tt, ss_cold and ff_hot).
