@@ -56,13 +56,6 @@ def lines(prefix, template):
     return "\n".join(template.format(row=row, prefix=prefix) for row in range(ROWS))
 
 
-def port_list(name):
-    return " ".join(f"{name}{row}" for row in range(ROWS))
-
-
-CORE_PORTS = " ".join(port_list(name) for name in ["PD", "SEL", "SELB", "CALG", "CALD", "CALS", "CALSB"])
-
-
 def seconds(ns):
     return f"{ns * 1e-9:.9g}"
 
@@ -100,8 +93,9 @@ def header(title, signoff_header, netlist):
 
 
 def pixel_deck(signoff_header, netlist):
-    """Core and bias: calibrate each row, read each log node and its select kick,
-    then calibrate a row of each decade again."""
+    """Sixteen schematic pixels, the column source and the bias: calibrate each
+    row, read each log node and its select kick, then calibrate a row of each
+    decade again."""
     reads = [READ + row * LENGTH for row in range(ROWS)]
     stop = second_slot(SECOND_ROWS[-1]) + JOIN + 2 * CYCLE
     measures = []
@@ -131,7 +125,9 @@ def pixel_deck(signoff_header, netlist):
         "vdd VDD 0 pwl(0 0 10u {vdd})",
         "ibias VDD IBIAS pwl(0 0 10u 5u)",
         "xbias VDD 0 IBIAS VBK VBC VBN IREF VREF bias",
-        f"xcore VDD 0 COL IREF VREF VBK VBC {CORE_PORTS} core",
+        *[f"xpixel{row} VDD 0 PD{row} COL IREF VREF VBK VBC SEL{row} SELB{row} CALG{row} CALD{row} "
+          f"CALS{row} CALSB{row} pixel" for row in range(ROWS)],
+        "xsource VDD 0 COL VBK VBC column_source",
         "* Column line to the buffer, and the buffer's input",
         "ccol COL 0 15f",
         "* Breakpoints at the recovery reads",
@@ -315,9 +311,9 @@ def fit_recovery(pixel, parameters, droop_rate):
 def fit_path(path):
     """Follower around PD_MID and buffer around COL_MID, as in the model."""
     pd, col, out = path["pd_v"], path["col_v"], path["out_v"]
-    curve, gain, offset = np.polyfit(pd - 0.45, col, 2)
+    cube, curve, gain, offset = np.polyfit(pd - 0.45, col, 3)
     buffer_gain, buffer_intercept = np.polyfit(col - 0.9, out - col, 1)
-    return {"follower_offset": offset, "follower_gain": gain, "follower_curve": curve,
+    return {"follower_offset": offset, "follower_gain": gain, "follower_curve": curve, "follower_cube": cube,
             "buffer_offset": buffer_intercept, "buffer_gain": 1 + buffer_gain}
 
 
@@ -367,6 +363,7 @@ def parameter_lines(parameters, vref, idle):
         "follower_offset": parameters["follower_offset"],
         "follower_gain": parameters["follower_gain"],
         "follower_curve": parameters["follower_curve"],
+        "follower_cube": parameters["follower_cube"],
         "buffer_offset": parameters["buffer_offset"],
         "buffer_gain": parameters["buffer_gain"],
         "settle_tau_ns": parameters["settle_tau_ns"],

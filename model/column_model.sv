@@ -17,7 +17,7 @@ module column_model #(
     localparam real STEP_NS = 100.0;
     localparam real LN10 = 2.302585093;
     localparam int KNOTS = 5;
-    localparam int PARAMETERS = 16 + 3 * KNOTS;
+    localparam int PARAMETERS = 17 + 3 * KNOTS;
 
     // Log law of a calibrated pixel, in x = log10(I / 1 nA)
     //   pd = vref + cal_offset - slope x + bow x^2 + bend x^3
@@ -28,11 +28,13 @@ module column_model #(
     real bend = 0.0;
 
     // Follower and column source, around a log node of PD_MID
-    //   col = follower_offset + follower_gain (pd - PD_MID) + follower_curve (pd - PD_MID)^2
+    //   col = follower_offset + follower_gain d + follower_curve d^2 + follower_cube d^3,
+    //   d = pd - PD_MID
     localparam real PD_MID = 0.45;
     real follower_offset = 0.86;
     real follower_gain = 0.98;
     real follower_curve = 0.0;
+    real follower_cube = 0.0;
 
     // Buffer in unity gain, around a column line of COL_MID
     //   out = col + buffer_offset + (buffer_gain - 1) (col - COL_MID)
@@ -135,7 +137,9 @@ module column_model #(
     endfunction
 
     function automatic real follower(input real pd);
-        return follower_offset + follower_gain * (pd - PD_MID) + follower_curve * (pd - PD_MID) ** 2;
+        real d;
+        d = pd - PD_MID;
+        return follower_offset + follower_gain * d + follower_curve * d * d + follower_cube * d * d * d;
     endfunction
 
     function automatic real buffer(input real col);
@@ -236,6 +240,7 @@ module column_model #(
             else if (name == "follower_offset") follower_offset = value;
             else if (name == "follower_gain") follower_gain = value;
             else if (name == "follower_curve") follower_curve = value;
+            else if (name == "follower_cube") follower_cube = value;
             else if (name == "buffer_offset") buffer_offset = value;
             else if (name == "buffer_gain") buffer_gain = value;
             else if (name == "settle_tau_ns") settle_tau_ns = value;
