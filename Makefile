@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/ditcal.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists transfer test pytest signoff review crossings crossings-doc clean layout core-signoff image
+.PHONY: all netlists transfer test pytest signoff review crossings crossings-doc clean layout core-signoff image plots
 
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -66,6 +66,10 @@ crossings: layout netlists
 # Rewrite doc/crossings.md from the runs in build/crossings
 crossings-doc:
 	$(PYTHON) tools/crossings.py --collect --out build/crossings --doc doc/crossings.md
+
+# Run the benches behind the datasheet's plots and redraw doc/img, outside CI
+plots: layout netlists
+	$(PYTHON) tools/plots.py --out build/plots --images doc/img
 
 netlists: $(NETLISTS)
 

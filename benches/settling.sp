@@ -88,5 +88,25 @@ while row < 16
   echo "$&row $&level $&vearly $&vlate" >> settling.dat
   let row = row + 1
 end
+
+* Keep the output from 1 us before row 1's select to the end of row 2
+* These are the steps from 10 pA onto 100 nA and back. Time is taken from
+* row 1's select, and only the solver's own points are written, starting
+* with the last one before the window.
+let tselect = tread + tlen
+let before = time lt (tselect - 1u)
+let inside = time le (tread + 3*tlen)
+let point = mean(before)*length(before) - 1
+let last = mean(inside)*length(inside) - 1
+if point < 0
+  let point = 0
+end
+echo "time_s out_v" > step.dat
+while point <= last
+  let step_time = time[point] - tselect
+  let step_out = v(OUT)[point]
+  echo "$&step_time $&step_out" >> step.dat
+  let point = point + 1
+end
 .endc
 .end

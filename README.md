@@ -47,6 +47,52 @@ The drawn core passes DRC in KLayout and Magic and LVS, and its extraction gives
 
 ![Column transfer at tt](doc/img/transfer_tt.png)
 
+### Curves
+
+The plots below are drawn by tools/plots.py (`make plots`) from its own `signoff sim` runs, in which the column benches simulate the core from its extraction. doc/img/README.md gives each plot's corner, command and date.
+
+| Plot | Contents |
+|---|---|
+| ![Transfer](doc/img/transfer.png) | OUT 1.5 us after select against photocurrent at tt, ss_cold and ff_hot (conformity bench) |
+| ![Spread](doc/img/spread.png) | Offsets of the 64 pixels of four mismatch samples after calibration at tt, each from its own column's mean (spread bench) |
+| ![Step](doc/img/step.png) | Row-to-row steps from 10 pA to 100 nA and back at tt, with the samples 1.5 us after select (settling bench) |
+| ![Loop gain](doc/img/loop_gain.png) | Buffer loop gain and phase in unity gain into 2 pF at the three corners (buffer_ac bench) |
+
+### Noise (estimate)
+
+The output noise is an estimate from ngspice's .noise analysis, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (benches/noise.sp) puts row 0 in its read state and takes the noise of OUT on the 2 pF load, with the other fifteen rows idle at 1 nA. The stored gate has no DC path in the read state, so the bench first solves the row's diode phase at DC, which gives the gate voltage that the slot stores, and then holds every stored gate at that value through 1 GOhm with no noise. Above 0.5 Hz the gate floats on its store as in the pixel. The held gate lacks the charge that the switch and the log node leave on it in a transient, so OUT sits 8 to 14 mV below the conformity bench's reads at tt, less than a fifth of a decade of light. A current source is noiseless, so the bench adds the photocurrent's shot noise (2qI) to the log node.
+
+The noise is integrated from 1 Hz to 1 GHz. The next stage samples OUT on its 2 pF capacitor, so every frequency up to where the buffer's noise has fallen away folds into the sample, and the decade from 100 MHz to 1 GHz holds at most 2.4% of the noise power. A log pixel is never reset, so the read removes no slow noise and the band starts at 1 Hz. That counts flicker noise of ML that the calibration of its row every 1.64 ms partly cancels, so the figure errs high.
+
+| Photocurrent | tt (uV rms) | ss_cold (uV rms) | ff_hot (uV rms) |
+|---|---|---|---|
+| 10 pA | 318.5 | 282.3 | 397.1 |
+| 1 nA | 349.6 | 308.0 | 399.1 |
+| 100 nA | 320.5 | 288.9 | 368.3 |
+
+The noise power divides between the blocks as below at tt. The idle rows, the row drivers and the wiring give under 0.03%.
+
+| Photocurrent | Read pixel and its photodiode (%) | Column source (%) | Buffer (%) | Bias block (%) |
+|---|---|---|---|---|
+| 10 pA | 22.4 | 7.5 | 23.9 | 46.1 |
+| 1 nA | 37.8 | 6.0 | 19.7 | 36.5 |
+| 100 nA | 35.2 | 5.9 | 23.1 | 35.8 |
+
+The bias block's share comes mostly from its input diode MN0 and from MNK, which sets VBK. Their noise reaches the column source and the buffer through VBN, VBK and VBC, which carry only their wire capacitance. The pixel's share is mostly ML's channel noise, the photocurrent's shot noise and the follower MF. At 70 C the kit junction's own dark current (about 22 pA) adds its shot noise as well, so 10 pA is the noisiest level at ff_hot.
+
+The estimate leaves out the noise that each slot samples onto the stored gate and holds until the row's next slot, the sampling switch of the next stage, and any noise of the supply and of the 5 uA bench current.
+
+| Figure | Meaning |
+|---|---|
+| noise_10pa_uv, noise_1na_uv, noise_100na_uv | output noise from 1 Hz to 1 GHz (uV rms) |
+| pixel_, source_, buffer_, bias_, other_ with 10pa_, 1na_ or 100na_ and pct | share of the output noise power of each block |
+| top_decade_pct | largest share of the power between 100 MHz and 1 GHz over the three levels |
+| hold_error_mv | largest distance of a held stored gate from its calibrated value |
+
+The bench fails when a held gate is more than 1 mV from its calibrated value, when the diode phase leaves ML's source more than 1 mV from VREF, or when the blocks' shares do not add up to the total within 1%.
+
+The figures are from `signoff sim signoff/ditcal.toml noise --corner tt,ss_cold,ff_hot` of 2026-12-23, with the core from its extraction and the buffer and bias block from the schematic. A corner takes about 2 s of ngspice analysis and 10 s of CPU time in all, most of it spent loading the kit for each of the four operating points. The bench has no row, so `signoff run` judges none of its figures.
+
 ### Run time
 
 Each long bench prints its own CPU time as `cpu_s`, summed by ngspice over its runs. The figures are from the same run, in which six benches ran at once on this machine's 8 cores.
@@ -80,6 +126,8 @@ You need the tools of the `chip` machine: ngspice 45, xschem, Magic, Icarus Veri
 | `signoff sim signoff/ditcal.toml probe --corner tt` | prints G, PD, SF, COL and OUT of the pixels at 10 pA, 215 pA, 4.6 nA and 100 nA, the select-gate drop and G's coupling to the log node |
 | `make crossings` | runs each block's shortest bench at the four crossings, outside CI, and writes doc/crossings.md (about 5 minutes) |
 | `make crossings-doc` | rewrites doc/crossings.md from the runs already in build/crossings |
+| `make plots` | runs the conformity, spread, settling and buffer_ac benches into build/plots through `signoff sim` and redraws the plots in doc/img, outside CI (about 7 minutes of wall time on 3 cores) |
+| `signoff sim signoff/ditcal.toml noise --corner tt,ss_cold,ff_hot` | prints the output noise estimate at 10 pA, 1 nA and 100 nA and the share of each block |
 
 CI (`.ci/run`) installs the Python packages, checks that the tools are there, prints the open list and calls `make test`.
 
@@ -98,6 +146,7 @@ CI (`.ci/run`) installs the Python packages, checks that the tools are there, pr
 | signoff/ditcal.toml | the column's configuration, which includes the locked limits |
 | signoff/core.toml | the drawn core's configuration (DRC, LVS, extraction, droop, coupling, layout fault) |
 | tools/transfer.py, tools/core_image.py | the transfer table and plot, and the picture of the core |
+| tools/plots.py | the runs behind the datasheet's plots, the plots in doc/img and their captions in doc/img/README.md |
 | doc/crossings.md | the crossing runs, written by tools/crossings.py |
 | signoff/pending | rows and parts not met or not built yet |
 | doc/design_review.rst | review findings and the runs that cover them |
