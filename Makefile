@@ -63,6 +63,11 @@ review: layout netlists
 crossings: layout netlists
 	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md
 
+# Run a frame of columns through the model for its fixed-pattern noise, outside CI
+.PHONY: frame
+frame: layout netlists
+	$(PYTHON) tools/frame.py --out build/frame --doc doc/frame.md
+
 # Rewrite doc/crossings.md from the runs in build/crossings
 crossings-doc:
 	$(PYTHON) tools/crossings.py --collect --out build/crossings --doc doc/crossings.md
