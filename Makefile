@@ -7,7 +7,8 @@ SIGNOFF_CONFIG := signoff/ditcal.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists transfer test pytest signoff review crossings crossings-doc clean layout core-signoff image
+.PHONY: all netlists transfer test pytest signoff review crossings crossings-doc clean layout core-signoff image \
+  logic schedule
 
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -67,6 +68,14 @@ crossings: layout netlists
 crossings-doc:
 	$(PYTHON) tools/crossings.py --collect --out build/crossings --doc doc/crossings.md
 
+# Run the sequencer's bench around the column model and its reset test
+logic:
+	$(PYTHON) benches/logic.py
+
+# Sweep the slot spacing with the column model and write doc/schedule.md, outside CI
+schedule:
+	$(PYTHON) tools/schedule.py --out build/schedule --doc doc/schedule.md
+
 netlists: $(NETLISTS)
 
 # Netlist each leaf cell as a subcircuit
@@ -83,10 +92,36 @@ build:
 clean:
 	rm -rf build
 
-# Run the sequencer's rules test in Icarus
+# Run the sequencer's rules test in Icarus at two slot spacings
 # The test stops on the first fatal rule, so its last count line is checked too.
-.PHONY: sequencer-test
-sequencer-test: | build
-	iverilog -g2012 -o build/sequencer_tb.vvp rtl/sequencer.sv tests/sequencer_tb.sv
-	vvp -n build/sequencer_tb.vvp | tee build/sequencer_tb.log
-	grep -q '^[0-9]* passed, 0 failed$$' build/sequencer_tb.log
+SEQUENCER_SPACINGS := 1024 768
+
+.PHONY: sequencer-test sequencer-spacing
+sequencer-test: sequencer-spacing | build
+	@for spacing in $(SEQUENCER_SPACINGS); do \
+	  iverilog -g2012 -P sequencer_tb.SLOT_SPACING=$$spacing -o build/sequencer_tb_$$spacing.vvp \
+	    rtl/sequencer.sv tests/sequencer_tb.sv || exit 1; \
+	  vvp -n build/sequencer_tb_$$spacing.vvp | tee build/sequencer_tb_$$spacing.log; \
+	  grep -q '^[0-9]* passed, 0 failed$$' build/sequencer_tb_$$spacing.log || exit 1; \
+	done
+
+# Check that Icarus and Yosys refuse a slot spacing at or under the join cycle
+# Each refusal must give the sequencer's own message, so that a syntax error
+# does not pass for it.
+SPACING_ERROR := SLOT_SPACING must be larger than the join cycle
+
+sequencer-spacing: | build
+	@for spacing in 512 685; do \
+	  echo "sequencer-spacing: SLOT_SPACING $$spacing must not elaborate"; \
+	  if iverilog -g2012 -P sequencer.SLOT_SPACING=$$spacing -o build/spacing.vvp rtl/sequencer.sv \
+	      > build/spacing_icarus.log 2>&1; then \
+	    echo "sequencer-spacing: Icarus took SLOT_SPACING $$spacing"; exit 1; fi; \
+	  grep "$(SPACING_ERROR)" build/spacing_icarus.log || exit 1; \
+	  if TMPDIR=/tmp yosys -p "read_slang rtl/sequencer.sv -G SLOT_SPACING=$$spacing --top sequencer" \
+	      > build/spacing_yosys.log 2>&1; then \
+	    echo "sequencer-spacing: Yosys took SLOT_SPACING $$spacing"; exit 1; fi; \
+	  grep "$(SPACING_ERROR)" build/spacing_yosys.log | head -1 || exit 1; \
+	done
+	@echo "sequencer-spacing: SLOT_SPACING 686 must elaborate"
+	iverilog -g2012 -P sequencer.SLOT_SPACING=686 -o build/spacing.vvp rtl/sequencer.sv
+	TMPDIR=/tmp yosys -q -p "read_slang rtl/sequencer.sv -G SLOT_SPACING=686 --top sequencer"

@@ -16,7 +16,7 @@
 
 * Light level of each row, placed so the 10 pA pixel is calibrated last
 .func light(level) {10p*pwr(10, 4*level/15)}
-.param level0=9 level1=2 level2=12 level3=5 level4=14 level5=15 level6=4 level7=6 level8=7 level9=1 level10=11 level11=3 level12=13 level13=8 level14=10 level15=0
+.param level0=4 level1=8 level2=14 level3=3 level4=12 level5=1 level6=9 level7=6 level8=10 level9=15 level10=13 level11=5 level12=11 level13=2 level14=7 level15=0
 .csparam level0={level0}
 .csparam level1={level1}
 .csparam level2={level2}
@@ -220,8 +220,8 @@ save v(OUT) v(strobe) v(srow0) v(srow1) v(srow2) v(srow3) i(vdd)
 
 * Build the sequencer and its program in the run folder
 * The program holds cal_en low from the first pass until the slot case, so the
-* settled reads see no recent slot. During row 5's slot (100 nA) it reads rows
-* 15, 8 and 4 (10 pA, 0.74 nA and 54 nA), the brightest row left being 54 nA.
+* settled reads see no recent slot. During row 9's slot (100 nA) it reads rows
+* 15, 14 and 2 (10 pA, 0.74 nA and 54 nA), the brightest row left being 54 nA.
 shell iverilog -g2012 -o sequencer.vvp $ROOT/rtl/sequencer.sv $ROOT/rtl/sequencer_cosim.sv
 shell cp $ROOT/tests/cases/reads_function.mem sequencer.mem
 

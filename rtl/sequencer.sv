@@ -15,6 +15,9 @@ module sequencer #(
     input  logic                    cal_en,
     input  logic                    read_req,
     input  logic [$clog2(ROWS)-1:0] read_row,
+    input  logic                    win_en,
+    input  logic [$clog2(ROWS)-1:0] win_first,
+    input  logic [$clog2(ROWS)-1:0] win_last,
     output logic                    read_ready,
     output logic                    read_grant,
     output logic [ROWS-1:0]         sel,
@@ -26,11 +29,6 @@ module sequencer #(
     output logic                    sample,
     output logic [$clog2(ROWS)-1:0] sample_row
 );
-
-    localparam int ROW_BITS = $clog2(ROWS);
-    localparam int SLOT_BITS = $clog2(SLOT_SPACING);
-    localparam int GUARD_BITS = $clog2(GUARD_CYCLES + 1);
-    localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 2);
 
     // Slot phase edges, in cycles from the slot start
     localparam int CALG_ON = 1;
@@ -44,6 +42,27 @@ module sequencer #(
     localparam int JOIN = 685;
 
     localparam int READ_LAST = 15;
+
+    // Slots go in stride-7 order, so neighbouring rows calibrate far apart and
+    // a window of two or more rows always has a row out of its slot and guard.
+    localparam int STRIDE = 7;
+
+    localparam int ROW_BITS = $clog2(ROWS);
+    localparam int SLOT_COUNT = (SLOT_SPACING > JOIN) ? SLOT_SPACING : JOIN + 1;
+    localparam int SLOT_BITS = $clog2(SLOT_COUNT);
+    localparam int GUARD_BITS = $clog2(GUARD_CYCLES + 1);
+    localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 2);
+
+    // Reject parameters that break the slot
+    // A spacing at or under the join would raise CALSB while CALS is still high
+    // or never start the guard. Icarus takes one string argument only.
+    if (SLOT_SPACING <= JOIN) begin : spacing_check
+        $error("SLOT_SPACING must be larger than the join cycle, 685");
+    end
+
+    if (ROWS != 1 << ROW_BITS) begin : rows_check
+        $error("ROWS must be a power of two for the stride-7 slot order");
+    end
 
     // Reset synchronizer
     logic [1:0] reset_sync;
@@ -65,6 +84,8 @@ module sequencer #(
     logic                   read_active;
     logic [ROW_BITS-1:0]    active_row;
     logic [3:0]             read_cycle;
+    logic                   scan_run;
+    logic [ROW_BITS-1:0]    scan_next;
 
     // Next state
     logic [ROW_BITS-1:0]    next_row;
@@ -82,7 +103,17 @@ module sequencer #(
     logic [ROWS-1:0]        guard_d;
     logic [ROWS-1:0]        busy_d;
     logic                   reads_open;
+    logic                   read_free;
     logic                   grant;
+    logic [ROW_BITS-1:0]    scan_span;
+    logic [ROW_BITS-1:0]    scan_offset;
+    logic [ROW_BITS:0]      scan_position;
+    logic [ROW_BITS-1:0]    scan_candidate;
+    logic                   scan_found;
+    logic [ROW_BITS-1:0]    scan_row;
+    logic                   scan_grant;
+    logic                   scan_run_d;
+    logic [ROW_BITS-1:0]    scan_next_d;
     logic                   read_active_d;
     logic [ROW_BITS-1:0]    active_row_d;
     logic [3:0]             read_cycle_d;
@@ -90,7 +121,7 @@ module sequencer #(
 
     always_comb begin
         // Start the next slot unless a read of its row is still running
-        next_row = (cal_row == ROW_BITS'(ROWS - 1)) ? '0 : cal_row + 1'b1;
+        next_row = cal_row + ROW_BITS'(STRIDE);
         slot_due = slot_cycle == SLOT_BITS'(SLOT_SPACING - 1);
         next_run = !pass_done || cal_en;
         read_continues = read_active && read_cycle != 4'(READ_LAST);
@@ -114,6 +145,8 @@ module sequencer #(
         guard_start_d = slot_cycle_d == SLOT_BITS'(JOIN);
 
         // Close the first pass when the last row leaves its slot
+        // Reset leaves cal_row at the last row, so the pass starts at row 6
+        // and ends at row 15.
         pass_done_d = pass_done || (slot_run_d && cal_row_d == ROW_BITS'(ROWS - 1) && guard_start_d);
 
         // Decode the calibration lines
@@ -150,11 +183,37 @@ module sequencer #(
     // Take a read once the previous one reaches its last cycle
     always_comb begin
         busy_d = guard_d | (own_slot_d & {ROWS{in_slot_d}});
-        read_ready = reads_open && !read_continues && !busy_d[read_row];
+        read_free = reads_open && !read_continues;
+        read_ready = read_free && !win_en && !busy_d[read_row];
         grant = read_req && read_ready;
-        read_active_d = read_continues || grant;
-        active_row_d = grant ? read_row : active_row;
-        read_cycle_d = grant ? '0 : (read_continues ? read_cycle + 1'b1 : read_cycle);
+
+        // Find the first free window row from the scan pointer on
+        // The window runs from win_first up to win_last and wraps past row 15. A
+        // scan starts at win_first, and a pointer left outside a moved window
+        // starts it again there.
+        scan_span = win_last - win_first;
+        scan_offset = scan_next - win_first;
+        if (!scan_run || scan_offset > scan_span) scan_offset = '0;
+        scan_found = 1'b0;
+        scan_row = win_first;
+        for (int i = 0; i < ROWS; i++) begin
+            scan_position = scan_offset + (ROW_BITS + 1)'(i);
+            if (scan_position > scan_span) scan_position = scan_position - scan_span - 1'b1;
+            scan_candidate = win_first + ROW_BITS'(scan_position);
+            if (i <= int'(scan_span) && !scan_found && !busy_d[scan_candidate]) begin
+                scan_found = 1'b1;
+                scan_row = scan_candidate;
+            end
+        end
+        scan_grant = win_en && read_free && scan_found;
+
+        // Move the scan pointer past the row taken
+        scan_run_d = win_en && (scan_run || scan_grant);
+        scan_next_d = scan_grant ? ((scan_row == win_last) ? win_first : scan_row + 1'b1) : scan_next;
+
+        read_active_d = read_continues || grant || scan_grant;
+        active_row_d = grant ? read_row : (scan_grant ? scan_row : active_row);
+        read_cycle_d = (grant || scan_grant) ? '0 : (read_continues ? read_cycle + 1'b1 : read_cycle);
         sel_d = read_active_d ? ROWS'(1) << active_row_d : '0;
     end
 
@@ -171,6 +230,8 @@ module sequencer #(
             read_active <= 1'b0;
             active_row <= '0;
             read_cycle <= '0;
+            scan_run <= 1'b0;
+            scan_next <= '0;
             read_grant <= 1'b0;
             sel <= '0;
             selb <= '1;
@@ -188,6 +249,8 @@ module sequencer #(
             read_active <= read_active_d;
             active_row <= active_row_d;
             read_cycle <= read_cycle_d;
+            scan_run <= scan_run_d;
+            scan_next <= scan_next_d;
             read_grant <= grant;
             sel <= sel_d;
             selb <= ~sel_d;

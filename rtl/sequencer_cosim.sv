@@ -27,6 +27,14 @@ module sequencer_cosim (
     logic        cal_en, read_req, read_ready, read_grant;
     logic [3:0]  read_row;
 
+    // Leave the windowed scan off, so the program's reads are the only ones
+    logic        win_en;
+    logic [3:0]  win_first, win_last;
+
+    assign win_en = 1'b0;
+    assign win_first = '0;
+    assign win_last = '0;
+
     // Run the 10 MHz bench clock here, rising 1 ns after each 100 ns
     // A clock from the analog side would put a time point of the whole column
     // on every edge. The plusarg lead+NS runs the clock that many ns early, for

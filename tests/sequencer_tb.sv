@@ -8,6 +8,7 @@ module sequencer_tb;
     parameter int SETTLE_CYCLES = 20000;
 
     localparam int ROWS = 16;
+    localparam int STRIDE = 7;
     localparam int GUARD_CYCLES = 5120;
     localparam int JOIN = 685;
     localparam int FIRST_READ = JOIN + GUARD_CYCLES;
@@ -21,6 +22,9 @@ module sequencer_tb;
     logic            cal_en = 1'b1;
     logic            read_req = 1'b0;
     logic [3:0]      read_row = '0;
+    logic            win_en = 1'b0;
+    logic [3:0]      win_first = '0;
+    logic [3:0]      win_last = '0;
     logic            read_ready;
     logic            read_grant;
     logic [ROWS-1:0] sel, selb, calg, cald, cals, calsb;
@@ -105,6 +109,11 @@ module sequencer_tb;
         return cycle - start_cycle[row];
     endfunction
 
+    // Slots run in stride-7 order, starting at row 6 after reset
+    function automatic int slot_order(input int position);
+        return (ROWS - 1 + STRIDE * (position + 1)) % ROWS;
+    endfunction
+
     function automatic int row_of(input logic [ROWS-1:0] lines);
         for (int r = 0; r < ROWS; r++) if (lines[r]) return r;
         return -1;
@@ -148,7 +157,7 @@ module sequencer_tb;
             if (rises != '0) begin
                 row = row_of(rises);
                 rise_cycle[row] = cycle;
-                if (calibrated.size() == ROWS && row == ROWS - 1 && !pass_seen) begin
+                if (calibrated.size() == ROWS && row == slot_order(ROWS - 1) && !pass_seen) begin
                     pass_seen = 1'b1;
                     pass_end_cycle = cycle;
                 end
@@ -239,14 +248,17 @@ module sequencer_tb;
 
     // Read after reset waits for a whole pass and the settling time
     task automatic check_first_pass(input string name);
-        int latency;
+        int latency, opens;
         bit in_order;
         read(5, latency);
         in_order = calibrated.size() >= ROWS;
-        for (int r = 0; r < ROWS && in_order; r++) in_order = calibrated[r] == r;
-        check({name, ": full pass in row order before the first read"}, in_order && pass_seen);
-        check($sformatf("%s: first read %0d cycles after the pass", name, SETTLE_CYCLES),
-              pass_seen && cycle - pass_end_cycle == SETTLE_CYCLES);
+        for (int r = 0; r < ROWS && in_order; r++) in_order = calibrated[r] == slot_order(r);
+        check({name, ": full pass in stride-7 order before the first read"}, in_order && pass_seen);
+        // At a short spacing the row can still be in its guard when reads open
+        opens = pass_end_cycle + SETTLE_CYCLES;
+        if (rise_cycle[5] + GUARD_CYCLES > opens) opens = rise_cycle[5] + GUARD_CYCLES;
+        check($sformatf("%s: first read %0d cycles after the pass or at the guard end", name, SETTLE_CYCLES),
+              pass_seen && cycle == opens);
         wait_cycles(20);
     endtask
 
@@ -268,7 +280,7 @@ module sequencer_tb;
         $display("next-row reads at the end of each slot period");
         for (int k = 0; k < 20; k++) begin
             wait_slot_start(row);
-            next_row = (row + 1) % ROWS;
+            next_row = (row + STRIDE) % ROWS;
             wait_slot_cycle(row, SLOT_SPACING - 20 + k);
             start = slot_age(row) + 1;
             seen_starts = slot_starts;
@@ -308,10 +320,12 @@ module sequencer_tb;
         end
 
         // Back-to-back reads every 16 cycles
+        // Rows 8, 10, 12 and 14 on from the slot's row had their last slots 8 to 14
+        // slots ago, so at a spacing of 726 cycles or more they are out of their guard.
         $display("back-to-back reads");
         wait_slot_start(row);
         for (int i = 0; i < 16; i++) begin
-            read((row + 6 + (i + 1) / 2 % 5) % ROWS, latency);
+            read((row + 8 + 2 * ((i + 1) / 2 % 4)) % ROWS, latency);
             if (i > 0) check($sformatf("back-to-back read %0d follows after 16 cycles", i), latency == 16);
             else check("first read of the burst is granted at once", latency == 1);
         end
