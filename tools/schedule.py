@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Calibration schedule over the slot spacing"""
+import argparse
+import datetime
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from logic import MODEL, BenchError, logic_figures  # noqa: E402
+
+SPACINGS = [768, 1024, 1536, 2048, 3072, 4096]
+FIGURES = ["round_ms", "row_share_pct", "frame_rate_khz", "longest_gap_us", "pair_pause_us", "failures"]
+
+HEADER = """# Calibration schedule
+
+Each row of the column is busy for its calibration slot and guard, 685 + 5120 cycles of every round of 16 slots. The slot spacing sets the round, and with it the share of time that a row can be read and the age of the stored gate at the end of a round. The table below comes from the sequencer's RTL with the column model in Icarus (tests/logic_tb.sv with `+schedule`), run at each spacing with cal_en high after the first pass, while the full window scans for one round.
+
+The share is that of the least available row. The frame rate is the read rate of the least-read row while the full window scans, so every row is read at least that often. The longest gap is the longest time between two reads of one row, which is its own slot and guard. The two-row window's pause is the longest time without any read of a window of two neighbouring rows (rows 9 and 10), which is one read (1.6 us) where their slots are far enough apart. Neighbouring rows calibrate 7 slots apart, so both are busy at once where 7 slots are shorter than a slot and guard (5805 cycles), that is at spacings under 830 cycles. The sequencer refuses a spacing at or under the join cycle (685), so the sweep starts at 768.
+
+| Slot spacing (cycles) | Round (ms) | Row readable (%) | Full-window frame rate (kHz) | Longest gap of one row (us) | Two-row window pause (us) | Bench failures |
+|---|---|---|---|---|---|---|
+"""
+
+
+def run_spacing(out, model, spacing):
+    work = out / str(spacing)
+    work.mkdir(parents=True, exist_ok=True)
+    print(f"schedule: SLOT_SPACING {spacing}", file=sys.stderr, flush=True)
+    try:
+        figures = logic_figures(work, model, spacing, ["+schedule"], f"{spacing}: ")
+        missing = [name for name in FIGURES if name not in figures]
+        if missing:
+            raise BenchError(f"no {', '.join(missing)} line")
+        return figures
+    except BenchError as error:
+        print(f"schedule: SLOT_SPACING {spacing}: {error}", file=sys.stderr, flush=True)
+        return None
+
+
+def table_row(spacing, figures):
+    if figures is None:
+        return f"| {spacing} | not run to its end | | | | | |\n"
+    return (f"| {spacing} | {figures['round_ms']:.3f} | {figures['row_share_pct']:.1f} "
+            f"| {figures['frame_rate_khz']:.1f} | {figures['longest_gap_us']:.1f} "
+            f"| {figures['pair_pause_us']:.1f} | {figures['failures']:.0f} |\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "schedule")
+    parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "schedule.md")
+    parser.add_argument("--model", type=Path, default=MODEL)
+    parser.add_argument("-j", "--jobs", type=int, default=3)
+    arguments = parser.parse_args(argv)
+
+    # Run the spacings, a few at a time
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(lambda spacing: run_spacing(arguments.out, arguments.model, spacing), SPACINGS))
+
+    # Write the table with the command and date
+    text = HEADER
+    for spacing, figures in zip(SPACINGS, results):
+        text += table_row(spacing, figures)
+    text += (f"\nWritten by tools/schedule.py from `make schedule` on {datetime.date.today().isoformat()}, "
+             "with the model's default (tt) parameters.\n")
+    arguments.doc.write_text(text)
+    print(text)
+
+    failed = [spacing for spacing, figures in zip(SPACINGS, results) if figures is None or figures["failures"] != 0]
+    if failed:
+        print(f"schedule: failed at SLOT_SPACING {', '.join(map(str, failed))}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

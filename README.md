@@ -74,7 +74,9 @@ You need the tools of the `chip` machine: ngspice 45, xschem, Magic, Icarus Veri
 | `make` | netlists the leaf cells, runs the column at typical (conformity bench) and prints its transfer at the 16 light levels |
 | `make test` | runs the script tests (pytest), the sequencer's rules test in Icarus, `signoff run signoff/ditcal.toml` and then `signoff run signoff/core.toml`, and fails if either configuration fails |
 | `make core-signoff` | draws the core in Magic and runs `signoff run signoff/core.toml` alone (DRC, LVS, extraction, droop, coupling and the layout fault) |
-| `make sequencer-test` | runs the sequencer's rules test alone |
+| `make sequencer-test` | runs the sequencer's rules test alone, at two slot spacings, after checking that a spacing at or under 685 does not elaborate |
+| `make logic` | runs the sequencer's bench around the column model and its reset test in Icarus (about 35 s) |
+| `make schedule` | runs the sequencer with the model at slot spacings from 768 to 4096, outside CI, and writes doc/schedule.md |
 | `make review` | runs the design review's block benches (buffer_dc, bias_dc, source_match, pixel_cal, guard) at every corner through `signoff sim`, which judges them by their rows |
 | `signoff sim signoff/ditcal.toml BENCH --corner tt` | runs one bench at one corner while you design |
 | `signoff sim signoff/ditcal.toml probe --corner tt` | prints G, PD, SF, COL and OUT of the pixels at 10 pA, 215 pA, 4.6 nA and 100 nA, the select-gate drop and G's coupling to the log node |
@@ -93,6 +95,10 @@ CI (`.ci/run`) installs the Python packages, checks that the tools are there, pr
 | layout/core.tcl | Magic script that draws the pixel tile, the dummy, the column source and the core |
 | rtl/sequencer.sv | row sequencer |
 | rtl/sequencer_cosim.sv | sequencer with a read program, for d_cosim |
+| tests/sequencer_tb.sv, tests/logic_tb.sv, tests/reset_tb.sv | the sequencer's rules test, its bench around the column model, and its reset test |
+| benches/logic.py | runs the logic bench and the reset test and prints their figures |
+| tools/schedule.py | the slot spacing sweep that writes doc/schedule.md |
+| doc/scan.md, doc/schedule.md | scan rates of the windowed scan, and the calibration schedule over the slot spacing |
 | benches/ | ngspice decks and their Python measurement scripts |
 | tools/crossings.py, tools/crossings.toml | the crossing runs and the configuration that adds the passive crossings as corners |
 | signoff/ditcal.toml | the column's configuration, which includes the locked limits |
@@ -110,6 +116,7 @@ CI (`.ci/run`) installs the Python packages, checks that the tools are there, pr
 | clk, rst_n | input | 1 | 10 MHz clock and asynchronous reset |
 | cal_en | input | 1 | background calibration |
 | read_req, read_row | input | 1, 4 | request a read of a row |
+| win_en, win_first, win_last | input | 1, 4, 4 | windowed scan and its first and last row |
 | read_ready | output | 1 | a read of read_row can start on the next edge |
 | read_grant | output | 1 | high in the first cycle of each read |
 | sel, selb, calg, cald, cals, calsb | output | 16 each | row lines |
@@ -117,12 +124,28 @@ CI (`.ci/run`) installs the Python packages, checks that the tools are there, pr
 
 | Parameter | Default | Description |
 |---|---|---|
-| SLOT_SPACING | 1024 | cycles from one slot start to the next, so a round of 16 rows takes 1.64 ms |
+| SLOT_SPACING | 1024 | cycles from one slot start to the next, so a round of 16 rows takes 1.64 ms. It must be larger than 685, or elaboration stops with an error |
 | GUARD_CYCLES | 5120 | cycles after a slot during which its row is not read |
 | SETTLE_CYCLES | 20000 | cycles after the first calibration pass before any read |
 
-A calibration slot lasts 685 cycles and slots start every SLOT_SPACING cycles. Within a slot CALSB falls at cycle 0, CALG is high from cycle 1 to 483, CALD from 2 to 484, CALS from 3 to 484, and CALSB rises at cycle 685. A read of a row waits during its slot and a guard of GUARD_CYCLES after it, because a dark log node recovers from its slot with a time constant of about 450 us. Reads of other rows go on during a slot. A read is taken on the clock edge where read_req and read_ready are both high, and the host may change read_row until then. If a row's slot falls due while that row is being read, the read finishes, the slot starts, and further reads of the row wait, so reads of one row back to back delay its slot by one read at most.
+A calibration slot lasts 685 cycles and slots start every SLOT_SPACING cycles, in stride-7 order (6, 13, 4, 11, 2, 9, 0, 7, 14, 5, 12, 3, 10, 1, 8, 15), so that neighbouring rows calibrate 7 or 9 slots apart. Within a slot CALSB falls at cycle 0, CALG is high from cycle 1 to 483, CALD from 2 to 484, CALS from 3 to 484, and CALSB rises at cycle 685. A read of a row waits during its slot and a guard of GUARD_CYCLES after it, because a dark log node recovers from its slot with a time constant of about 450 us. Reads of other rows go on during a slot. A read is taken on the clock edge where read_req and read_ready are both high, and the host may change read_row until then. If a row's slot falls due while that row is being read, the read finishes, the slot starts, and further reads of the row wait, so reads of one row back to back delay its slot by one read at most.
+
+### Windowed scan
+
+While win_en is high the sequencer reads the rows from win_first to win_last in order and starts again at win_first, one read every 16 cycles with the same timing as a requested read. Where win_first is larger than win_last the window wraps past row 15 (win_first 14 and win_last 1 scan rows 14, 15, 0 and 1), and equal values give a one-row window. A row in its slot or guard is skipped, and the next read goes to the first free row after the last one read, so a row is read again as soon as it is free. The scan starts at win_first when win_en rises. The window inputs are read at every read, and where a change leaves the last row read outside the window, the scan starts again at win_first.
+
+While win_en is high, read_req is ignored and read_ready and read_grant stay low. A request held through the scan is taken once win_en falls and the running read ends. sample_row names every row sampled, in both modes.
+
+Neighbouring rows calibrate at least 7 slots apart (7168 cycles at the default spacing), which is more than the 5805 cycles that a row is busy at any spacing of 830 cycles or more. A window of two or more rows then always has a free row, and its reads run back to back. A one-row window is blocked for its own slot and guard, 35% of each round, and its row still calibrates: a slot that falls due waits for the running read and then holds the row. The scan rates of each window are in doc/scan.md, and the schedule over the slot spacing in doc/schedule.md.
+
+### Reset and start-up
 
 In reset every row holds CALS and CALSB high, which ties each log node to VREF while the supply ramps. Outside reset CALS and CALSB are never high together. After reset one calibration pass runs whatever cal_en is, and no read is taken until SETTLE_CYCLES after the pass, so that a dark log node released from VREF has reached its level. If the clock stops, the row lines hold their state, and a row stopped inside its slot keeps its log node floating.
 
-The function bench runs the whole column with this RTL in d_cosim (Icarus), from a supply ramp with every stored gate at 0 V. Its read program is tests/cases/reads_function.mem. A corner takes about 3 minutes of CPU time.
+### Benches of the sequencer
+
+The function bench runs the whole column with this RTL in d_cosim (Icarus), from a supply ramp with every stored gate at 0 V, with the windowed scan off. Its read program is tests/cases/reads_function.mem. A corner takes about 3 minutes of CPU time.
+
+The logic bench (`make logic`, or the configuration's bench logic) runs two tests in Icarus through benches/logic.py. tests/logic_tb.sv drives the sequencer with the column model (model/column_model.sv) at 16 light levels from 10 pA to 100 nA, scrambled over the rows, and counts as failures every read that decodes more than 0.13 decade from its row's light, every select of a row in its slot or guard, CALS and CALSB high together on a row outside reset, a scan read out of order or a free window row left unread, and a window row whose slot does not come round. tests/reset_tb.sv holds rst_n low with unknown inputs, releases it, and counts the output bits that are unknown during reset and for 200 cycles after release, at power-up and again in the middle of a scan. The script prints failures and reset_unknowns, and prints no figure where Icarus fails or a test stops before its end.
+
+The rules test (`make sequencer-test`) checks the slot and read timing cycle by cycle at SLOT_SPACING 1024 and 768, and first checks that Icarus and Yosys both refuse SLOT_SPACING 512 and 685.
