@@ -152,13 +152,13 @@ Findings of the layout review
    * - R12
      - high
      - A row is busy for 5805 cycles of every 16384-cycle round. With slots in row order, a window of neighbouring rows has no readable row for hundreds of microseconds a round.
-     - Slots in stride-7 order.
-     - Not built yet. The windowed scan and the logic bench that measures its scan rate are open (windowed_scan, ditcal:spec:logic_bench).
+     - Slots in stride-7 order, so neighbouring rows' slots are 7168 or 9216 cycles apart at the default spacing. A one-row window's 35% is a stated cost.
+     - logic bench (``signoff sim signoff/ditcal.toml logic --corner tt``, the RTL with the column model in Icarus), continuous scan over one round at SLOT_SPACING 1024 with cal_en high: the least-read row of windows of 1 to 6 rows and of the full window is read at 403.7, 312.5, 184.3, 153.8, 117.2, 100.7 and 38.5 kHz. Every window of two rows or more reads back to back (625 kHz) and never pauses for longer than one read (1.6 us). The one-row window stops for 582 us once a round, and its row calibrates in that time. 0 failures. The table is in Windowed scan rates.
    * - R13
      - medium
      - At SLOT_SPACING at or under the join cycle (685) the slot counter is too narrow, and at 513 to 685 no read is ever taken.
      - Reject such a spacing at elaboration and size the counter from the larger of the two.
-     - Not built yet. It comes with the windowed scan (windowed_scan).
+     - ``make sequencer-test``: Icarus and Yosys (read_slang) both stop with the sequencer's own error at SLOT_SPACING 512 and 685 and elaborate 686. The rules test then gives 125 passed, 0 failed at SLOT_SPACING 1024 and at 768. The calibration schedule sweep (``make schedule``) starts at 768.
    * - R14
      - medium
      - The model's only random term was the follower's offset, which would report about 0.6 of a frame's fixed-pattern noise.

@@ -43,8 +43,9 @@ module sequencer #(
 
     localparam int READ_LAST = 15;
 
-    // Slots go in stride-7 order, so neighbouring rows calibrate far apart and
-    // a window of two or more rows always has a row out of its slot and guard.
+    // Slots go in stride-7 order, so neighbouring rows calibrate 7 or 9 slots
+    // apart. From a spacing of 830 cycles on, a window of two or more rows then
+    // always has a row out of its slot and guard.
     localparam int STRIDE = 7;
 
     localparam int ROW_BITS = $clog2(ROWS);

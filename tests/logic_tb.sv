@@ -369,7 +369,7 @@ module logic_tb;
     task automatic measure_window(input int first, input int count);
         int round_cycles, fewest, total, least_free;
         real rate_khz, window_khz;
-        $display("logic_tb: window of %0d rows, rows %0d to %0d, one round with cal_en high",
+        $display("logic_tb: %0d-row window, rows %0d to %0d, one round with cal_en high",
                  count, first, (first + count - 1) % ROWS);
         measure_round(first, count, round_cycles, fewest, total, least_free);
         rate_khz = 1e3 * fewest / (round_cycles * CYCLE_US);
@@ -490,8 +490,8 @@ module logic_tb;
         end
 
         for (int r = 0; r < ROWS; r++) if (rows_decoded[r] == 0) fail($sformatf("row %0d never read", r));
-        $display("logic_tb: %0d cycles, %0d reads decoded, worst %.4f decade", cycle, reads_decoded, worst_error_dec);
-        $display("figure worst_decode_error_dec = %.4f", worst_error_dec);
+        $display("logic_tb: %0d cycles, %0d reads decoded, worst %.6f decade", cycle, reads_decoded, worst_error_dec);
+        $display("figure worst_decode_error_dec = %.6f", worst_error_dec);
         $display("figure failures = %0d", failures);
         $display("logic_tb: done");
         $finish;

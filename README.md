@@ -16,7 +16,7 @@ Each pixel stores on an inversion-mode capacitor the gate voltage at which its s
 
 ## Results
 
-The figures below are from `signoff run signoff/ditcal.toml` of 2026-12-23, which ended in SIGNOFF OPEN with every built row met. The core (sixteen pixels and the column source) is simulated from its Magic extraction with capacitance, and the buffer and bias block from the schematic. Only the rows of parts not built yet are open: the model, the sequencer's self-checking bench and reset test, and its flow. The drawn core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS. Nothing here comes from the model, because it does not exist yet. The transfer plot below is drawn by tools/transfer.py from the same run's conformity bench at tt.
+The figures below are from `signoff run signoff/ditcal.toml` of 2026-12-23, which ended in SIGNOFF OPEN with every built row met. The core (sixteen pixels and the column source) is simulated from its Magic extraction with capacitance, and the buffer and bias block from the schematic. Only the rows of parts not built yet were open: the model, the sequencer's self-checking bench and reset test, and its flow. The sequencer's bench and reset test have since been added, and their rows (logic_bench and logic_reset) are met with 0 failures and 0 unknown outputs in `signoff sim signoff/ditcal.toml logic --corner tt` of the same day. The drawn core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS. Nothing here comes from the model, because it does not exist yet. The transfer plot below is drawn by tools/transfer.py from the same run's conformity bench at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -136,7 +136,7 @@ While win_en is high the sequencer reads the rows from win_first to win_last in 
 
 While win_en is high, read_req is ignored and read_ready and read_grant stay low. A request held through the scan is taken once win_en falls and the running read ends. sample_row names every row sampled, in both modes.
 
-Neighbouring rows calibrate at least 7 slots apart (7168 cycles at the default spacing), which is more than the 5805 cycles that a row is busy at any spacing of 830 cycles or more. A window of two or more rows then always has a free row, and its reads run back to back. A one-row window is blocked for its own slot and guard, 35% of each round, and its row still calibrates: a slot that falls due waits for the running read and then holds the row. The scan rates of each window are in doc/scan.md, and the schedule over the slot spacing in doc/schedule.md.
+Neighbouring rows calibrate at least 7 slots apart (7168 cycles at the default spacing), which is more than the 5805 cycles that a row is busy at any spacing of 830 cycles or more. A window of two or more rows then always has a free row, and its reads run back to back. A one-row window is blocked for its own slot and guard, 35% of each round, and its row still calibrates: a slot that falls due waits for the running read and then holds the row. The scan rates of each window are in the document Windowed scan rates, and the share of time a row can be read at each slot spacing in Calibration schedule.
 
 ### Reset and start-up
 
