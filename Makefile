@@ -82,8 +82,10 @@ logic:
 	$(PYTHON) benches/logic.py
 
 # Sweep the slot spacing with the column model and write doc/schedule.md, outside CI
-schedule:
-	$(PYTHON) tools/schedule.py --out build/schedule --doc doc/schedule.md
+schedule: layout netlists
+	signoff sim $(SIGNOFF_CONFIG) model --corner ff_hot --out build/schedule/model
+	$(PYTHON) tools/schedule.py --out build/schedule --doc doc/schedule.md \
+	  --droop build/schedule/model/spec/model/ff_hot/model_parameters.txt
 
 netlists: $(NETLISTS)
 

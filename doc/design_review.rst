@@ -163,7 +163,7 @@ Findings of the layout review
      - medium
      - The model's only random term was the follower's offset, which would report about 0.6 of a frame's fixed-pattern noise.
      - Per-pixel offsets at three levels from a mismatch simulation of the pixel, per-column buffer and source offsets, and a comparison with a spread sample.
-     - Not built yet. It comes with the model (model, ditcal:spec:model).
+     - ``make frame`` (tools/frame.py, doc/frame.md) at tt: a frame of 64 columns through the model behind one sequencer. The pool of 128 calibrated pixels from eight spread samples (seeds 210001 to 210008) gives 1.64, 1.63 and 1.54 mV at 10 pA, 1 nA and 100 nA, against 1.41, 1.43 and 1.46 mV in the spread bench's own tt sample 1. Per column: buffer 2.39 mV (32 samples), column source 1.43 mV (32 samples), bias block 10.3 mV (32 samples). Frame sigma 3.1 mV (1.1% of swing) with one bias block for all columns, 11.0 mV (4.0%) with one for each column; droop and the tail of the dip add 0.002 and 0.38 mV at 10 pA (finding M1).
    * - R15
      - medium
      - Identical dummy tiles above and below the column would join COL, IREF, VREF and VBK through their own switches, so LVS would find 237 devices against 211 and the dummies' row-line gates would float.
@@ -235,3 +235,26 @@ Faults found on the drawn core
      - On the extracted core the column drew 111.0 uA at tt against 103.1 uA on the schematic, because the kit's models are binned by finger width and the schematics gave the current units as one wide device.
      - The schematics state the drawn fingers with the kit's mult parameter, the bias block's units too (doc/notes, column current set by the model bin of one wide device).
      - function bench on the extracted core at tt: 102.5 uA (limit 200). Headroom of the column source, drop less saturation voltage: 72, 64 and 84 mV at tt, ss_cold and ff_hot (target 50).
+
+Findings of the model
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run and result
+   * - M1
+     - medium
+     - In a frame of columns that each carry their own bias block, the bias block's mismatch moves all sixteen pixels of a column together: VREF varies by 10.3 mV sigma at tt and the 1 nA reference by 4%, so the frame's fixed pattern is 11.0 mV sigma (4.0% of swing) against 3.1 mV (1.1%) with one bias block shared by all columns.
+     - None in the column, whose rows all hold with its own bias block. The datasheet tells the user to share one bias block between the columns of a sensor, or to take out column offsets after the ADC.
+     - ``make frame`` (doc/frame.md), frames with a shared bias block and with one for each column.
+   * - M2
+     - medium
+     - With its log law fitted on the extracted core, the model followed every change of the pixel, so a gate store entered at a tenth of its width in the pixel schematic still agreed with the extracted column within 1.1 mV. The model row could not catch a schematic that no longer matched the layout (doc/notes, column model against the column).
+     - The pixel block runs sixteen schematic pixels, the follower and buffer come from the extracted core, and the column is extracted. The planted fault tests/faults/gate_store_width.patch enters CG 1 um wide.
+     - model bench (``signoff run signoff/ditcal.toml``): 2.83, 1.79 and 4.48 mV at tt, ss_cold and ff_hot (limit 5), mostly the 2.0 to 3.4 mV by which the extracted log node sits above the schematic's. The planted fault gives 65 mV at tt.

@@ -19,47 +19,49 @@ module column_model #(
     localparam int KNOTS = 5;
     localparam int PARAMETERS = 17 + 3 * KNOTS;
 
+    // Defaults are the model bench's fit at tt, 2026-12-23
+
     // Log law of a calibrated pixel, in x = log10(I / 1 nA)
     //   pd = vref + cal_offset - slope x + bow x^2 + bend x^3
     real vref = 0.4523;
-    real cal_offset = 0.0;
-    real slope = 0.0686;
-    real bow = 0.0;
-    real bend = 0.0;
+    real cal_offset = 0.01768;
+    real slope = 0.06777;
+    real bow = -0.0007454;
+    real bend = -0.0001732;
 
     // Follower and column source, around a log node of PD_MID
     //   col = follower_offset + follower_gain d + follower_curve d^2 + follower_cube d^3,
     //   d = pd - PD_MID
     localparam real PD_MID = 0.45;
-    real follower_offset = 0.86;
-    real follower_gain = 0.98;
-    real follower_curve = 0.0;
-    real follower_cube = 0.0;
+    real follower_offset = 0.9156;
+    real follower_gain = 1.003;
+    real follower_curve = -0.005164;
+    real follower_cube = -0.1831;
 
     // Buffer in unity gain, around a column line of COL_MID
     //   out = col + buffer_offset + (buffer_gain - 1) (col - COL_MID)
     localparam real COL_MID = 0.9;
-    real buffer_offset = 0.0;
-    real buffer_gain = 1.0;
+    real buffer_offset = -0.0002368;
+    real buffer_gain = 0.9997;
 
     // Read settling as one time constant from select, and the output with no
     // row selected, where the column source pulls the line up
-    real settle_tau_ns = 25.0;
-    real out_idle = 1.3;
+    real settle_tau_ns = 19.49;
+    real out_idle = 1.661;
 
     // Log node capacitance, which sets the recovery after a slot
-    real log_node_cap = 170e-15;
+    real log_node_cap = 1.763e-13;
 
     // Log node drift after the gate is held (V/s, negative for a falling gate)
-    real droop_rate = 0.0;
+    real droop_rate = -0.00425;
 
     // Dip at the join and select kick at the sample, at each decade from 10 pA
     //   dip: level minus log node just after CALSB rises
     //   dip_first: the same after reset, which tied the log node to VREF
     //   kick: log node moved by the select, 1.5 us after it
-    real dip [KNOTS] = '{0.0, 0.0, 0.0, 0.0, 0.0};
-    real dip_first [KNOTS] = '{0.0, 0.0, 0.0, 0.0, 0.0};
-    real kick [KNOTS] = '{0.0, 0.0, 0.0, 0.0, 0.0};
+    real dip [KNOTS] = '{0.00412, 0.036, 0.108, 0.0628, 0.0094};
+    real dip_first [KNOTS] = '{0.151, 0.175, 0.128, 0.0625, 0.00977};
+    real kick [KNOTS] = '{-5.6e-05, 5.75e-06, -3.5e-05, -4.62e-05, -1e-06};
 
     // Frame statistics: output offsets of each pixel at 10 pA, 1 nA and 100 nA,
     // and of the column's own buffer and source

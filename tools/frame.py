@@ -262,6 +262,9 @@ def report(rows, swing, columns, spacing):
     def mv(value):
         return f"{1000 * value:.2f}"
 
+    def fine(value):
+        return f"{1000 * value:.3f}"
+
     def pct(value):
         return f"{100 * value / swing:.2f}"
 
@@ -293,7 +296,7 @@ def report(rows, swing, columns, spacing):
     for row in rows:
         lines.append(f"| {row['level']} | {mv(row['shared'][0])} | {mv(row['shared'][1])} | {mv(row['own'][0])} | "
                      f"{mv(row['own'][1])} | {mv(row['pixel'])} | {mv(row['column_shared'])} | "
-                     f"{mv(row['column_own'])} | {mv(row['droop'][0])} | {mv(row['dip'][0])} |")
+                     f"{mv(row['column_own'])} | {fine(row['droop'][0])} | {fine(row['dip'][0])} |")
     lines += [
         "",
         "As a share of the swing of the frame's mean read from 10 pA to 100 nA, "
