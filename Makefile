@@ -69,6 +69,11 @@ crossings: layout netlists
 frame: layout netlists
 	$(PYTHON) tools/frame.py --out build/frame --doc doc/frame.md
 
+# Rewrite the datasheet's results table from the last sign-off runs in build/signoff
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/datasheet.py --runs build/signoff --doc doc/datasheet.md
+
 # Rewrite doc/crossings.md from the runs in build/crossings
 crossings-doc:
 	$(PYTHON) tools/crossings.py --collect --out build/crossings --doc doc/crossings.md

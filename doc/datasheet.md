@@ -55,11 +55,29 @@ A calibration slot starts every 1024 cycles (SLOT_SPACING), so a round of sixtee
 | 484 | CALS low, CALD low | D returns to VDD |
 | 685 | CALSB high | PD returns to ML, and the guard begins |
 
-A read raises SEL and lowers SELB on a clock edge, gives the sample strobe 15 cycles later (1.5 us), and ends after 16 cycles, when the next read may start on the same edge. A read of a row in its slot or guard waits until the row is free, and a slot that falls due during a read of its row waits for the read to end. SLOT_SPACING must be larger than 685, the join cycle, and the sequencer fails at elaboration otherwise.
+A read raises SEL and lowers SELB on a clock edge, gives the sample strobe 15 cycles later (1.5 us), and ends after 16 cycles, when the next read may start on the same edge.
 
-After reset every log node is tied to VREF (CALS and CALSB high) until its row's first slot. The sequencer completes one calibration pass and then waits 20000 cycles (2 ms), while the darkest log nodes settle, before read_ready first rises. From power-up the column is ready 3.9 ms after reset is released.
+A calibration slot lasts 685 cycles and slots start every SLOT_SPACING cycles, in stride-7 order (6, 13, 4, 11, 2, 9, 0, 7, 14, 5, 12, 3, 10, 1, 8, 15), so that neighbouring rows calibrate 7 or 9 slots apart. Within a slot CALSB falls at cycle 0, CALG is high from cycle 1 to 483, CALD from 2 to 484, CALS from 3 to 484, and CALSB rises at cycle 685. A read of a row waits during its slot and a guard of GUARD_CYCLES after it, because a dark log node recovers from its slot with a time constant of about 450 us. Reads of other rows go on during a slot. A read is taken on the clock edge where read_req and read_ready are both high, and the host may change read_row until then. If a row's slot falls due while that row is being read, the read finishes, the slot starts, and further reads of the row wait, so reads of one row back to back delay its slot by one read at most.
 
-With win_en high the sequencer reads rows win_first to win_last in order, wrapping past row 15 where win_first is larger than win_last, one read every 16 cycles. A row in its slot or guard is skipped and read as soon as it is free, and sample_row names every row sampled. read_req is ignored while win_en is high.
+The sequencer's parameters are given below.
+
+| Parameter | Default | Description |
+|---|---|---|
+| SLOT_SPACING | 1024 | cycles from one slot start to the next, so a round of 16 rows takes 1.64 ms. It must be larger than 685, or elaboration stops with an error |
+| GUARD_CYCLES | 5120 | cycles after a slot during which its row is not read |
+| SETTLE_CYCLES | 20000 | cycles after the first calibration pass before any read |
+
+### Windowed scan
+
+While win_en is high the sequencer reads the rows from win_first to win_last in order and starts again at win_first, one read every 16 cycles with the same timing as a requested read. Where win_first is larger than win_last the window wraps past row 15 (win_first 14 and win_last 1 scan rows 14, 15, 0 and 1), and equal values give a one-row window. A row in its slot or guard is skipped, and the next read goes to the first free row after the last one read, so a row is read again as soon as it is free. The scan starts at win_first when win_en rises. The window inputs are read at every read, and where a change leaves the last row read outside the window, the scan starts again at win_first.
+
+While win_en is high, read_req is ignored and read_ready and read_grant stay low. A request held through the scan is taken once win_en falls and the running read ends. sample_row names every row sampled, in both modes.
+
+Neighbouring rows calibrate at least 7 slots apart (7168 cycles at the default spacing), which is more than the 5805 cycles that a row is busy at any spacing of 830 cycles or more. A window of two or more rows then always has a free row, and its reads run back to back. A one-row window is blocked for its own slot and guard, 35% of each round, and its row still calibrates: a slot that falls due waits for the running read and then holds the row. The scan rates of each window are given under Sequencer performance.
+
+### Reset and start-up
+
+In reset every row holds CALS and CALSB high, which ties each log node to VREF while the supply ramps. Outside reset CALS and CALSB are never high together. After reset one calibration pass runs whatever cal_en is, and no read is taken until SETTLE_CYCLES after the pass, so that a dark log node released from VREF has reached its level. If the clock stops, the row lines hold their state, and a row stopped inside its slot keeps its log node floating. The first pass ends 16 slots after reset, and reads open 20000 cycles later, about 3.6 ms after reset is released.
 
 ## Results
 
@@ -92,6 +110,69 @@ The rows mean the following.
 | droop (core) | droop of the extracted core alone |
 | *_to_g, *_to_pd | coupling capacitance from a line to the stored gate G or the log node PD, worst pixel, in the extraction |
 
+## Column model
+
+model/column_model.sv is a real-number SystemVerilog model of the column for system simulation. It takes the six row-line buses of the sequencer and gives OUT as a real, updated every 100 ns. Each pixel follows its calibrated log law, a cubic in the decade of light around the 1 nA intercept at VREF. After each slot the log node starts from a dip below its level and recovers along the log node's own large-signal law, with a time constant of C V / I. The stored gate droops linearly from the moment CALG falls. The follower and column source, and the buffer, are polynomials of their input, and the read settles with one time constant from select. The model also takes a per-pixel offset at 10 pA, 1 nA and 100 nA and a per-column offset, for frame statistics.
+
+| Task or function | Use |
+|---|---|
+| set_light(row, amps) | photocurrent of a row |
+| load_parameters(path) | parameters of one corner, as `name value` lines; without it the model holds the tt fit |
+| settled_out(amps) | sample of a settled, freshly calibrated row |
+| light_of(volts) | light that gives a sample, the inverse of settled_out |
+| set_pixel_offset(row, at_10pa, at_1na, at_100na), column_offset | offsets for frame statistics |
+
+The model bench (benches/model.py, bench model) fits the parameters at each corner from block simulations that it runs itself, and compares the model with the whole extracted column on the same light and schedule. The log law, the dip after a slot, the select kick, the droop and the log node's capacitance come from sixteen schematic pixels with the schematic column source and the bias block. The follower and buffer come from the extracted core with the buffer, with each log node held by a source. Because the pixel block is the schematic, the model row also bounds what the layout adds to the log node, which is most of its error: the extracted core holds its stored gates 2.5 to 3.1 mV higher than the schematic pixels at tt. The model error in each decade of light is given in the results table (row model).
+
+### Frame fixed-pattern noise
+
+A frame of 64 columns through the model behind one sequencer (`make frame`, doc/frame.md) gives these figures at tt. Each pixel carries an offset from a pool of 128 calibrated pixels of the extracted column, and each column carries the offsets of its own buffer, column source and, where the columns do not share it, bias block.
+
+| Light | Pixels (mV) | Column offsets, shared bias block (mV) | Frame sigma, shared bias block (% of swing) | Frame sigma, a bias block for each column (% of swing) |
+|---|---|---|---|---|
+| 10 pA | 1.64 | 2.57 | 1.14 | 4.03 |
+| 1 nA | 1.63 | 2.57 | 1.13 | 4.02 |
+| 100 nA | 1.54 | 2.57 | 1.11 | 4.01 |
+
+VREF varies by 10.3 mV sigma between bias blocks, and it moves every pixel of its column. If you tile the column, you should share one bias block between the columns, or remove column offsets after the ADC. Droop and the tail of the log node's dip after a slot add 0.002 mV and 0.38 mV at 10 pA, so a pixel reads nearly the same in every frame.
+
+### Calibration schedule
+
+The default slot spacing of 1024 cycles is the shortest power of two at which neighbouring rows are never busy together, so every window of two or more rows reads without a pause. A longer spacing helps only a one-row window, and lets the stored gate drift for longer. doc/schedule.md gives the sweep from 768 to 4096 cycles. At 1024 cycles a row is readable 64.6% of the time, the full window gives 38.5 kHz frames, and the droop at the end of a round is 0.32 mV at 70 C.
+
+## Sequencer performance
+
+The logic bench measures the continuous scan over one calibration round at SLOT_SPACING 1024, with cal_en high, after the first pass (`make logic`, 2026-12-23). The row rate is that of the least-read row of the window.
+
+| Window rows | Rows | Row rate (kHz) | Window rate (kHz) | Longest gap of one row (us) | Window pause (us) |
+|---|---|---|---|---|---|
+| 1 | 5 | 403.7 | 403.7 | 582.1 | 582.1 |
+| 2 | 9 to 10 | 312.5 | 625.0 | 584.0 | 1.6 |
+| 3 | 14 to 0 | 184.3 | 625.0 | 585.6 | 1.6 |
+| 4 | 2 to 5 | 153.8 | 625.0 | 587.2 | 1.6 |
+| 5 | 11 to 15 | 117.2 | 625.0 | 588.8 | 1.6 |
+| 6 | 13 to 2 | 100.7 | 625.0 | 587.2 | 1.6 |
+| 16 | 0 to 15 | 38.5 | 625.0 | 608.0 | 1.6 |
+
+FLOW_PLACEHOLDER
+
+## Verification
+
+The function bench runs the whole column with this RTL in d_cosim (Icarus), from a supply ramp with every stored gate at 0 V, with the windowed scan off. Its read program is tests/cases/reads_function.mem. A corner takes about 3 minutes of CPU time.
+
+The logic bench (`make logic`, or the configuration's bench logic) runs two tests in Icarus through benches/logic.py. tests/logic_tb.sv drives the sequencer with the column model (model/column_model.sv) at 16 light levels from 10 pA to 100 nA, scrambled over the rows, and counts as failures every read that decodes more than 0.13 decade from its row's light, every select of a row in its slot or guard, CALS and CALSB high together on a row outside reset, a scan read out of order or a free window row left unread, and a window row whose slot does not come round. tests/reset_tb.sv holds rst_n low with unknown inputs, releases it, and counts the output bits that are unknown during reset and for 200 cycles after release, at power-up and again in the middle of a scan. The script prints failures and reset_unknowns, and prints no figure where Icarus fails or a test stops before its end.
+
+The rules test (`make sequencer-test`) checks the slot and read timing cycle by cycle at SLOT_SPACING 1024 and 768, and first checks that Icarus and Yosys both refuse SLOT_SPACING 512 and 685.
+
+The column's benches are plain ngspice decks in benches/ with a Python measurement script beside each, run by `signoff run signoff/ditcal.toml` at every corner. The planted faults below are patches that the sign-off applies to a copy of the project, and each must fail its row.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| buffer_rz_decimal_slip | the buffer's nulling resistor drawn 0.6 um long in place of 6 um | buffer_pm |
+| gate_store_width_slip | the gate store entered 1 um wide in the pixel schematic in place of 10 um | model |
+| guard_one_short | the guard counter loaded one cycle short, so a row can be selected in its guard | logic_bench |
+| follower_gate_contact (core) | the follower's gate contact left out of layout/core.tcl | LVS |
+
 ## Curves
 
 The plots are drawn by tools/plots.py (`make plots`) from its own `signoff sim` runs with the extracted core. doc/img/README.md gives each plot's corner, command and date.
@@ -116,9 +197,11 @@ Buffer loop gain and phase in unity gain into 2 pF at the three corners.
 
 The column source, the lower dummy and the first pixel tiles of the drawn core. Each tile is 20 um by 25 um.
 
-## Noise
+## Noise (estimate)
 
-The noise below is an estimate from ngspice's .noise analysis. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of this clocked circuit cannot be simulated directly. The noise bench (benches/noise.sp) holds one row in its read state, with its stored gate at the value that calibration stores, and integrates the noise of OUT from 1 Hz to 1 GHz. Everything up to where the buffer's noise has fallen away folds into the 2 pF sample. The figure leaves out the noise that each slot samples onto the stored gate and holds until the next slot, so you should treat it as the read noise, not the whole temporal noise.
+The output noise is an estimate from ngspice's .noise analysis, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (benches/noise.sp) puts row 0 in its read state and takes the noise of OUT on the 2 pF load, with the other fifteen rows idle at 1 nA. The stored gate has no DC path in the read state, so the bench first solves the row's diode phase at DC, which gives the gate voltage that the slot stores, and then holds every stored gate at that value through 1 GOhm with no noise. Above 0.5 Hz the gate floats on its store as in the pixel. The held gate lacks the charge that the switch and the log node leave on it in a transient, so OUT sits 8 to 14 mV below the conformity bench's reads at tt, less than a fifth of a decade of light. A current source is noiseless, so the bench adds the photocurrent's shot noise (2qI) to the log node.
+
+The noise is integrated from 1 Hz to 1 GHz. The next stage samples OUT on its 2 pF capacitor, so every frequency up to where the buffer's noise has fallen away folds into the sample, and the decade from 100 MHz to 1 GHz holds at most 2.4% of the noise power. A log pixel is never reset, so the read removes no slow noise and the band starts at 1 Hz. That counts flicker noise of ML that the calibration of its row every 1.64 ms partly cancels, so the figure errs high.
 
 | Photocurrent | tt (uV rms) | ss_cold (uV rms) | ff_hot (uV rms) |
 |---|---|---|---|
@@ -126,4 +209,25 @@ The noise below is an estimate from ngspice's .noise analysis. ngspice has no pe
 | 1 nA | 349.6 | 308.0 | 399.1 |
 | 100 nA | 320.5 | 288.9 | 368.3 |
 
-From `signoff sim signoff/ditcal.toml noise --corner tt,ss_cold,ff_hot` of 2026-12-23, extracted core. About a third of the noise power comes from the bias block, through VBN, VBK and VBC, which carry only their wire capacitance. The README gives the split between the blocks.
+The noise power divides between the blocks as below at tt. The idle rows, the row drivers and the wiring give under 0.03%.
+
+| Photocurrent | Read pixel and its photodiode (%) | Column source (%) | Buffer (%) | Bias block (%) |
+|---|---|---|---|---|
+| 10 pA | 22.4 | 7.5 | 23.9 | 46.1 |
+| 1 nA | 37.8 | 6.0 | 19.7 | 36.5 |
+| 100 nA | 35.2 | 5.9 | 23.1 | 35.8 |
+
+The bias block's share comes mostly from its input diode MN0 and from MNK, which sets VBK. Their noise reaches the column source and the buffer through VBN, VBK and VBC, which carry only their wire capacitance. The pixel's share is mostly ML's channel noise, the photocurrent's shot noise and the follower MF. At 70 C the kit junction's own dark current (about 22 pA) adds its shot noise as well, so 10 pA is the noisiest level at ff_hot.
+
+The estimate leaves out the noise that each slot samples onto the stored gate and holds until the row's next slot, the sampling switch of the next stage, and any noise of the supply and of the 5 uA bench current.
+
+| Figure | Meaning |
+|---|---|
+| noise_10pa_uv, noise_1na_uv, noise_100na_uv | output noise from 1 Hz to 1 GHz (uV rms) |
+| pixel_, source_, buffer_, bias_, other_ with 10pa_, 1na_ or 100na_ and pct | share of the output noise power of each block |
+| top_decade_pct | largest share of the power between 100 MHz and 1 GHz over the three levels |
+| hold_error_mv | largest distance of a held stored gate from its calibrated value |
+
+The bench fails when a held gate is more than 1 mV from its calibrated value, when the diode phase leaves ML's source more than 1 mV from VREF, or when the blocks' shares do not add up to the total within 1%.
+
+These figures are from `signoff sim signoff/ditcal.toml noise --corner tt,ss_cold,ff_hot` of 2026-12-23, with the core from its extraction and the buffer and bias block from the schematic. A corner takes about 2 s of ngspice analysis and 10 s of CPU time in all, most of it spent loading the kit for each of the four operating points. The bench has no row, so `signoff run` judges none of its figures.
