@@ -25,12 +25,16 @@ HOLD = 483 * CYCLE
 JOIN = 685 * CYCLE
 
 # Times after the join where the dark rows' recovery is read (ns)
+# A recovery read closer than SMALLEST_FIT_MV to its level is left out of the fit.
 RECOVERY = [20_000, 50_000, 100_000, 200_000, 400_000]
 RECOVERY_ROWS = [0, 1, 2]
+SMALLEST_FIT_MV = 0.2
 
 # Rows calibrated a second time after the reads, once a decade of light
 SECOND_ROWS = [0, 4, 8, 11, 15]
 SECOND = READ + ROWS * LENGTH + 10_000
+
+# Bright rows, settled long before the reads, whose drift gives the droop
 DROOP_ROWS = range(10, ROWS)
 DROOP_SPAN = 2_000_000
 
@@ -44,16 +48,10 @@ STEP_START = 40_000
 
 DECADE_NAMES = ["10pa", "100pa", "1na", "10na", "100na"]
 BAND_NAMES = ["10pa_100pa", "100pa_1na", "1na_10na", "10na_100na"]
-# A select kick or dip under this is at the simulator's resolution
-SMALLEST_FIT_MV = 0.2
 
 
 def light(row):
     return 10e-12 * 10 ** (4 * row / (ROWS - 1))
-
-
-def lines(prefix, template):
-    return "\n".join(template.format(row=row, prefix=prefix) for row in range(ROWS))
 
 
 def seconds(ns):
