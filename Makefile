@@ -90,3 +90,8 @@ sequencer-test: | build
 	iverilog -g2012 -o build/sequencer_tb.vvp rtl/sequencer.sv tests/sequencer_tb.sv
 	vvp -n build/sequencer_tb.vvp | tee build/sequencer_tb.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/sequencer_tb.log
+
+# Take the sequencer through the kit's OpenROAD flow and print its figures
+.PHONY: flow
+flow:
+	bash flow/run.sh

@@ -75,6 +75,7 @@ You need the tools of the `chip` machine: ngspice 45, xschem, Magic, Icarus Veri
 | `make test` | runs the script tests (pytest), the sequencer's rules test in Icarus, `signoff run signoff/ditcal.toml` and then `signoff run signoff/core.toml`, and fails if either configuration fails |
 | `make core-signoff` | draws the core in Magic and runs `signoff run signoff/core.toml` alone (DRC, LVS, extraction, droop, coupling and the layout fault) |
 | `make sequencer-test` | runs the sequencer's rules test alone |
+| `make flow` | takes the sequencer through the kit's OpenROAD flow and prints its setup slack, hold slack and route violations (about 3.5 minutes) |
 | `make review` | runs the design review's block benches (buffer_dc, bias_dc, source_match, pixel_cal, guard) at every corner through `signoff sim`, which judges them by their rows |
 | `signoff sim signoff/ditcal.toml BENCH --corner tt` | runs one bench at one corner while you design |
 | `signoff sim signoff/ditcal.toml probe --corner tt` | prints G, PD, SF, COL and OUT of the pixels at 10 pA, 215 pA, 4.6 nA and 100 nA, the select-gate drop and G's coupling to the log node |
@@ -93,6 +94,8 @@ CI (`.ci/run`) installs the Python packages, checks that the tools are there, pr
 | layout/core.tcl | Magic script that draws the pixel tile, the dummy, the column source and the core |
 | rtl/sequencer.sv | row sequencer |
 | rtl/sequencer_cosim.sv | sequencer with a read program, for d_cosim |
+| flow/run.sh, config.mk, constraint.sdc | the sequencer's OpenROAD flow, its settings and its constraints |
+| flow/sta.tcl, flow/report.py | the timing of the routed sequencer at both corners, and the figures read from its reports |
 | benches/ | ngspice decks and their Python measurement scripts |
 | tools/crossings.py, tools/crossings.toml | the crossing runs and the configuration that adds the passive crossings as corners |
 | signoff/ditcal.toml | the column's configuration, which includes the locked limits |
@@ -126,3 +129,28 @@ A calibration slot lasts 685 cycles and slots start every SLOT_SPACING cycles. W
 In reset every row holds CALS and CALSB high, which ties each log node to VREF while the supply ramps. Outside reset CALS and CALSB are never high together. After reset one calibration pass runs whatever cal_en is, and no read is taken until SETTLE_CYCLES after the pass, so that a dark log node released from VREF has reached its level. If the clock stops, the row lines hold their state, and a row stopped inside its slot keeps its log node floating.
 
 The function bench runs the whole column with this RTL in d_cosim (Icarus), from a supply ramp with every stored gate at 0 V. Its read program is tests/cases/reads_function.mem. A corner takes about 3 minutes of CPU time.
+
+## Sequencer flow
+
+`make flow` takes rtl/sequencer.sv through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on sky130hd, from synthesis (slang front end) to the final report, and then times the routed design itself. The flow's work folders are in build/flow, which every run empties first. The script and the SDC read the ports from the RTL, so ports added later are constrained with no change to either.
+
+The flow repairs timing at two Liberty corners, ss_100C_1v60 (slow) and ff_n40C_1v95 (fast), with a hold margin of 0.25 ns. After routing, the script extracts the design again for each corner with the kit's OpenRCX rules (the max rules for slow and the min rules for fast), loads flow/constraint.sdc with propagated clocks, and reports the worst slack of each path group at each corner.
+
+| Constraint | Value |
+|---|---|
+| clk | 100 ns (10 MHz) |
+| Clock uncertainty | 1.0 ns setup, 0.2 ns hold |
+| Derate | 0.95 early and 1.05 late, on cells and nets |
+| Inputs | 30 ns max and 0 ns min after clk, driven by sky130_fd_sc_hd__buf_2 |
+| Outputs | 30 ns max and 0 ns min before clk, 10 fF load |
+| rst_n | at most 70 ns to its registers, with no hold check, because its release is synchronized |
+
+The script prints the three figures that the rows logic_setup, logic_hold and logic_route judge, each the worst of both corners. It fails with no figure where a tool exits non-zero, the flow stops before its final report, or a report is missing or cannot be read. The figures below are from `make flow` on 2026-12-23 (routed and extracted, both corners).
+
+| Figure | Limit | Value | Worst at |
+|---|---|---|---|
+| setup_slack_ns | 0 or more | 30.646 | slow, cal_en to read_ready |
+| hold_slack_ns | 0 or more | 0.240 | fast |
+| route_violations | 0 | 0 | |
+
+The routed block holds 2,878 cells, 352 of them flip-flops and 453 repair buffers (mostly for hold), on a die of 214 by 214 um at 54% utilisation. The run took 3 minutes 22 s of wall time and 6 minutes 19 s of CPU time on three cores, with 0.8 GB of memory at most, so the bench `flow` in signoff/ditcal.toml has a time-out of 15 minutes. `signoff sim signoff/ditcal.toml flow` runs it alone and judges its rows. The reports are in build/flow/timing (slack tables, worst paths and the SPEF of each corner) and the flow's own logs in build/flow/logs.
