@@ -141,3 +141,8 @@ sequencer-spacing: | build
 	@echo "sequencer-spacing: SLOT_SPACING 686 must elaborate"
 	iverilog -g2012 -P sequencer.SLOT_SPACING=686 -o build/spacing.vvp rtl/sequencer.sv
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/sequencer.sv -G SLOT_SPACING=686 --top sequencer"
+
+# Take the sequencer through the kit's OpenROAD flow and print its figures
+.PHONY: flow
+flow:
+	bash flow/run.sh

@@ -123,6 +123,7 @@ You need the tools of the `chip` machine: ngspice 45, xschem, Magic, Icarus Veri
 | `make sequencer-test` | runs the sequencer's rules test alone, at two slot spacings, after checking that a spacing at or under 685 does not elaborate |
 | `make logic` | runs the sequencer's bench around the column model and its reset test in Icarus (about 35 s) |
 | `make schedule` | runs the sequencer with the model at slot spacings from 768 to 4096, outside CI, and writes doc/schedule.md |
+| `make flow` | takes the sequencer through the kit's OpenROAD flow and prints its setup slack, hold slack and route violations (about 3.5 minutes) |
 | `make review` | runs the design review's block benches (buffer_dc, bias_dc, source_match, pixel_cal, guard) at every corner through `signoff sim`, which judges them by their rows |
 | `signoff sim signoff/ditcal.toml BENCH --corner tt` | runs one bench at one corner while you design |
 | `signoff sim signoff/ditcal.toml probe --corner tt` | prints G, PD, SF, COL and OUT of the pixels at 10 pA, 215 pA, 4.6 nA and 100 nA, the select-gate drop and G's coupling to the log node |
@@ -147,6 +148,8 @@ CI (`.ci/run`) installs the Python packages, checks that the tools are there, pr
 | benches/logic.py | runs the logic bench and the reset test and prints their figures |
 | tools/schedule.py | the slot spacing sweep that writes doc/schedule.md |
 | doc/scan.md, doc/schedule.md | scan rates of the windowed scan, and the calibration schedule over the slot spacing |
+| flow/run.sh, config.mk, constraint.sdc | the sequencer's OpenROAD flow, its settings and its constraints |
+| flow/sta.tcl, flow/report.py | the timing of the routed sequencer at both corners, and the figures read from its reports |
 | benches/ | ngspice decks and their Python measurement scripts |
 | tools/crossings.py, tools/crossings.toml | the crossing runs and the configuration that adds the passive crossings as corners |
 | signoff/ditcal.toml | the column's configuration, which includes the locked limits |
@@ -198,3 +201,28 @@ The function bench runs the whole column with this RTL in d_cosim (Icarus), from
 The logic bench (`make logic`, or the configuration's bench logic) runs two tests in Icarus through benches/logic.py. tests/logic_tb.sv drives the sequencer with the column model (model/column_model.sv) at 16 light levels from 10 pA to 100 nA, scrambled over the rows, and counts as failures every read that decodes more than 0.13 decade from its row's light, every select of a row in its slot or guard, CALS and CALSB high together on a row outside reset, a scan read out of order or a free window row left unread, and a window row whose slot does not come round. tests/reset_tb.sv holds rst_n low with unknown inputs, releases it, and counts the output bits that are unknown during reset and for 200 cycles after release, at power-up and again in the middle of a scan. The script prints failures and reset_unknowns, and prints no figure where Icarus fails or a test stops before its end.
 
 The rules test (`make sequencer-test`) checks the slot and read timing cycle by cycle at SLOT_SPACING 1024 and 768, and first checks that Icarus and Yosys both refuse SLOT_SPACING 512 and 685.
+
+## Sequencer flow
+
+`make flow` takes rtl/sequencer.sv through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on sky130hd, from synthesis (slang front end) to the final report, and then times the routed design itself. The flow's work folders are in build/flow, which every run empties first. The script and the SDC read the ports from the RTL, so ports added later are constrained with no change to either.
+
+The flow repairs timing at two Liberty corners, ss_100C_1v60 (slow) and ff_n40C_1v95 (fast), with a hold margin of 0.25 ns. After routing, the script extracts the design again for each corner with the kit's OpenRCX rules (the max rules for slow and the min rules for fast), loads flow/constraint.sdc with propagated clocks, and reports the worst slack of each path group at each corner.
+
+| Constraint | Value |
+|---|---|
+| clk | 100 ns (10 MHz) |
+| Clock uncertainty | 1.0 ns setup, 0.2 ns hold |
+| Derate | 0.95 early and 1.05 late, on cells and nets |
+| Inputs | 30 ns max and 0 ns min after clk, driven by sky130_fd_sc_hd__buf_2 |
+| Outputs | 30 ns max and 0 ns min before clk, 10 fF load |
+| rst_n | at most 70 ns to its registers, with no hold check, because its release is synchronized |
+
+The script prints the three figures that the rows logic_setup, logic_hold and logic_route judge, each the worst of both corners. It fails with no figure where a tool exits non-zero, the flow stops before its final report, or a report is missing or cannot be read. The figures below are from `make flow` on 2026-12-23 (routed and extracted, both corners).
+
+| Figure | Limit | Value | Worst at |
+|---|---|---|---|
+| setup_slack_ns | 0 or more | 30.646 | slow, cal_en to read_ready |
+| hold_slack_ns | 0 or more | 0.240 | fast |
+| route_violations | 0 | 0 | |
+
+The routed block holds 2,878 cells, 352 of them flip-flops and 453 repair buffers (mostly for hold), on a die of 214 by 214 um at 54% utilisation. The run took 3 minutes 22 s of wall time and 6 minutes 19 s of CPU time on three cores, with 0.8 GB of memory at most, so the bench `flow` in signoff/ditcal.toml has a time-out of 15 minutes. `signoff sim signoff/ditcal.toml flow` runs it alone and judges its rows. The reports are in build/flow/timing (slack tables, worst paths and the SPEF of each corner) and the flow's own logs in build/flow/logs.
