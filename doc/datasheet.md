@@ -154,7 +154,30 @@ The logic bench measures the continuous scan over one calibration round at SLOT_
 | 6 | 13 to 2 | 100.7 | 625.0 | 587.2 | 1.6 |
 | 16 | 0 to 15 | 38.5 | 625.0 | 608.0 | 1.6 |
 
-FLOW_PLACEHOLDER
+### Implementation
+
+`make flow` takes rtl/sequencer.sv through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on sky130hd, from synthesis (slang front end) to the final report, and then times the routed design itself. The flow's work folders are in build/flow, which every run empties first. The script and the SDC read the ports from the RTL, so ports added later are constrained with no change to either.
+
+The flow repairs timing at two Liberty corners, ss_100C_1v60 (slow) and ff_n40C_1v95 (fast), with a hold margin of 0.25 ns. After routing, the script extracts the design again for each corner with the kit's OpenRCX rules (the max rules for slow and the min rules for fast), loads flow/constraint.sdc with propagated clocks, and reports the worst slack of each path group at each corner.
+
+| Constraint | Value |
+|---|---|
+| clk | 100 ns (10 MHz) |
+| Clock uncertainty | 1.0 ns setup, 0.2 ns hold |
+| Derate | 0.95 early and 1.05 late, on cells and nets |
+| Inputs | 30 ns max and 0 ns min after clk, driven by sky130_fd_sc_hd__buf_2 |
+| Outputs | 30 ns max and 0 ns min before clk, 10 fF load |
+| rst_n | at most 70 ns to its registers, with no hold check, because its release is synchronized |
+
+The script prints the three figures that the rows logic_setup, logic_hold and logic_route judge, each the worst of both corners. It fails with no figure where a tool exits non-zero, the flow stops before its final report, or a report is missing or cannot be read. The figures below are from `make flow` on 2026-12-23 (routed and extracted, both corners).
+
+| Figure | Limit | Value | Worst at |
+|---|---|---|---|
+| setup_slack_ns | 0 or more | 30.646 | slow, cal_en to read_ready |
+| hold_slack_ns | 0 or more | 0.240 | fast |
+| route_violations | 0 | 0 | |
+
+The routed block holds 2,878 cells, 352 of them flip-flops and 453 repair buffers (mostly for hold), on a die of 214 by 214 um at 54% utilisation. The run took 3 minutes 22 s of wall time and 6 minutes 19 s of CPU time on three cores, with 0.8 GB of memory at most, so the bench `flow` in signoff/ditcal.toml has a time-out of 15 minutes. `signoff sim signoff/ditcal.toml flow` runs it alone and judges its rows. The reports are in build/flow/timing (slack tables, worst paths and the SPEF of each corner) and the flow's own logs in build/flow/logs.
 
 ## Verification
 
