@@ -5,7 +5,7 @@ The column plan was reviewed before design work began, by reviewers who had only
 
 The findings of the first review, the second reading and the first simulations (R1 to R11, S1 to S5, F1 and F2) give the first cut's runs: the leaf cells netlisted from xschem with estimated wire loads in cells/column.spice. Their figures of the conformity, spread, settling, buffer_ac, droop and function benches are from the configuration's run, ``signoff run signoff/ditcal.toml`` of 2026-12-22. Figures of buffer_dc, bias_dc, source_match, pixel_cal and guard are from ``make review`` (``signoff sim`` of those benches at the three corners) on the same day. The rules test is ``make sequencer-test``. A single bench can be repeated with ``signoff sim signoff/ditcal.toml BENCH --corner CORNER``.
 
-The findings of the layout review (R12 to R16) and of the review of the first cut (V1 to V5) give the runs of 2026-12-23, with the core (sixteen pixels and the column source) simulated from its Magic extraction with capacitance and the buffer and bias block from the schematic. Their column figures come from ``signoff run signoff/ditcal.toml`` of that day, which ended in SIGNOFF OPEN with every built row met, and the drawn core's from ``signoff run signoff/core.toml``, which ended in SIGNOFF PASS.
+The findings of the layout review (R12 to R16) and of the review of the first cut (V1 to V5) give the runs of 2026-12-23, with the core (sixteen pixels and the column source) simulated from its Magic extraction with capacitance and the buffer and bias block from the schematic. Their column figures come from ``signoff run signoff/ditcal.toml`` of that day, and the drawn core's from ``signoff run signoff/core.toml``. The last such run, in ``bash .ci/run`` on a clean clone with the model, the windowed scan and the sequencer's flow built, ended in SIGNOFF PASS for both. The findings of the model (M1, M2) give that run and ``make frame``.
 
 Findings of the first review
 ----------------------------
@@ -257,4 +257,4 @@ Findings of the model
      - medium
      - With its log law fitted on the extracted core, the model followed every change of the pixel, so a gate store entered at a tenth of its width in the pixel schematic still agreed with the extracted column within 1.1 mV. The model row could not catch a schematic that no longer matched the layout (doc/notes, column model against the column).
      - The pixel block runs sixteen schematic pixels, the follower and buffer come from the extracted core, and the column is extracted. The planted fault tests/faults/gate_store_width.patch enters CG 1 um wide.
-     - model bench (``signoff run signoff/ditcal.toml``): 2.83, 1.79 and 4.48 mV at tt, ss_cold and ff_hot (limit 5), mostly the 2.0 to 3.4 mV by which the extracted log node sits above the schematic's. The planted fault gives 65 mV at tt.
+     - model bench (``signoff run signoff/ditcal.toml`` in CI): 2.83, 1.79 and 4.48 mV at tt, ss_cold and ff_hot (limit 5), mostly the 2.0 to 3.4 mV by which the extracted log node sits above the schematic's. The planted fault gives 65 mV at tt (``signoff sim`` on a patched copy), and the same run's faults check finds the row failed with it.

@@ -18,11 +18,42 @@ Each pixel stores on an inversion-mode capacitor the gate voltage at which its s
 
 The datasheet, doc/datasheet.md, is the user guide of the column. It gives the ports and timing, every row of the specification and of the project at every corner with its limit, margin and source, the model, the sequencer's scan rates and flow, the curves and the noise estimate.
 
-RESULTS_TABLE
+The table gives the worst corner of each row of the specification from `bash .ci/run` on a clean clone on 2026-12-23, which ended in SIGNOFF PASS for the column (`signoff run signoff/ditcal.toml`) and for the drawn core (`signoff run signoff/core.toml`), with signoff/pending empty. The datasheet's results table gives every corner, the margin and the source of each row, and the project's own rows as well.
+
+| Row | Limit | Worst | At | From |
+|---|---|---|---|---|
+| Log conformity (% of swing) | 3 | 1.60 | ff_hot | extracted core |
+| Spread, worst of four samples (% of swing) | 1.5 (stretch 1) | 0.76 | ss_cold | extracted core, mismatch |
+| Settling, 1.5 us against 5 us (% of swing) | 0.2 | 0.027 | ff_hot | extracted core |
+| Buffer phase margin into 2 pF (deg) | 55 | 64.4 | ff_hot | schematic |
+| Stored-gate droop over 1 ms at 70 C (mV) | 3 | 0.24 | every corner | schematic pixel; 0.23 on the extracted core |
+| Supply current (uA) | 200 at tt | 102.5 | tt | extracted core |
+| Model against the extracted column (mV) | 5 | 4.48 | ff_hot | model |
+| Function, worst decode error (decade) | 0.13 | 0.080 | ff_hot | extracted core with the RTL |
+| Swing (mV) | 200 at tt | 273.9 | tt | extracted core |
+| Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | RTL in Icarus |
+| Sequencer setup and hold slack, slow and fast, 5% derate (ns) | 0 | 28.863, 0.245 | slow, fast | routed sequencer |
+| Sequencer routing violations | 0 | 0 | | routed sequencer |
+
+The model row has the least margin. Its error is mostly the 2.0 to 3.4 mV by which the extracted core's log node sits above the schematic pixel's, on which the model's log law is fitted (doc/notes, column model against the column).
 
 The findings of the design reviews, and the runs that close them, are in doc/design_review.rst, and the design failures met on the way, each with its cause and fix, in doc/notes.
 
-RUNTIME_SECTION
+## Run time
+
+Each long bench prints its own CPU time as `cpu_s`. The figures are from the CI run of 2026-12-23 on this machine's 8 cores, where the benches of all corners and the flow ran at once.
+
+| Bench | CPU time per corner or sample (s) | Time-out (minutes) |
+|---|---|---|
+| function | 204 to 241 | 14 |
+| spread | 106 to 149 a sample | 10 |
+| model | 105 to 116, in three decks run side by side | 12 |
+| conformity | 49 to 65 | 5 |
+| settling | 66 to 68 | 5 |
+| flow | 356 s of wall time, no corners | 20 |
+| logic | 38 s of wall time alone (`make logic`), no corners | |
+
+The column's spec check took 622 s and its planted faults 96 s, and the core's configuration 25 s. The whole of CI (`bash .ci/run` on a clean clone with an empty HOME) took 13 minutes 24 s.
 
 ## Using it
 

@@ -12,7 +12,7 @@ The flow repairs hold after the clock tree is built, against estimated wires. Th
 
 ### Fix
 
-HOLD_SLACK_MARGIN is 0.25 ns in flow/config.mk. The fast corner then ends with 0.240 ns of hold slack and 0.472 ns on removal. The block carries 453 repair buffers, most of them for hold.
+HOLD_SLACK_MARGIN is 0.25 ns in flow/config.mk. The fast corner then ended with 0.240 ns of hold slack and 0.472 ns on removal, and with the windowed scan added to the RTL with 0.245 ns and 0.441 ns. The block carries 607 repair buffers, most of them for hold.
 
 ## Worst slack of one corner
 
