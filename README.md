@@ -45,12 +45,12 @@ Each long bench prints its own CPU time as `cpu_s`. The figures are from the CI 
 
 | Bench | CPU time per corner or sample (s) | Time-out (minutes) |
 |---|---|---|
-| function | 204 to 241 | 14 |
-| spread | 106 to 149 a sample | 10 |
+| function | 204 to 241 (up to 294 s of wall time) | 16 |
+| spread | 106 to 149 a sample (up to 175 s of wall time) | 10 |
 | model | 105 to 116, in three decks run side by side | 12 |
 | conformity | 49 to 65 | 5 |
 | settling | 66 to 68 | 5 |
-| flow | 356 s of wall time, no corners | 20 |
+| flow | 356 to 393 s of wall time, no corners | 25 |
 | logic | 38 s of wall time alone (`make logic`), no corners | |
 
 The column's spec check took 622 s and its planted faults 96 s, and the core's configuration 25 s. The whole of CI (`bash .ci/run` on a clean clone with an empty HOME) took 13 minutes 24 s.

@@ -227,7 +227,7 @@ The script prints the three figures that the rows logic_setup, logic_hold and lo
 | hold_slack_ns | 0 or more | 0.245 | fast |
 | route_violations | 0 | 0 | |
 
-The routed block holds 4,318 cells, 357 of them flip-flops and 607 repair buffers (mostly for hold), on a die of 67,764 um2 (about 260 by 260 um) at 52% utilisation. The run took 5 minutes 56 s of wall time beside the column's benches in CI, and about 3.5 minutes alone on three cores, so the bench `flow` in signoff/ditcal.toml has a time-out of 20 minutes. `signoff sim signoff/ditcal.toml flow` runs it alone and judges its rows. The reports are in build/flow/timing (slack tables, worst paths and the SPEF of each corner) and the flow's own logs in build/flow/logs.
+The routed block holds 4,318 cells, 357 of them flip-flops and 607 repair buffers (mostly for hold), on a die of 67,764 um2 (about 260 by 260 um) at 52% utilisation. The run took 5 minutes 56 s of wall time beside the column's benches in CI, and about 3.5 minutes alone on three cores, so the bench `flow` in signoff/ditcal.toml has a time-out of 25 minutes. `signoff sim signoff/ditcal.toml flow` runs it alone and judges its rows. The reports are in build/flow/timing (slack tables, worst paths and the SPEF of each corner) and the flow's own logs in build/flow/logs.
 
 ## Verification
 

@@ -21,3 +21,7 @@ The first runs of the model bench (`signoff sim signoff/ditcal.toml model --corn
 | ff_hot | 1.13 | 4.48 |
 
 The model row then has 0.52 mV of margin at ff_hot. The offset between the two comes from the calibration: at tt the extracted core holds its stored gates 2.5 to 3.1 mV higher than the schematic pixels (rows 15 and 0, read with the model bench's own pixel and column decks), and already during the diode phase the reference line sits 5 mV higher. The cause was not found. VREF is the same within 0.2 mV in both runs.
+
+## Wire loads on the pixel block
+
+The pixel block's schematic pixels carry no wire loads of their own. One attempt gave them the estimate of the first cut, 0.15 fF/um, as 77 fF on COL, IREF, VREF, VBK and VBC (450 um along the pixels and 60 um to the bias block) and 15 fF on each row line (`signoff sim signoff/ditcal.toml model` on a copy, 2026-12-23). The model error fell to 2.22 mV at tt and 3.64 mV at ff_hot, but rose to 5.30 mV at ss_cold, because row 0 of the pixel block, calibrated first after reset, then settled 8 mV below the extracted column's row 0 while every other row agreed within 0.3 mV. VREF and VBK had settled by then. The loads were taken out again, and the pixel block runs without them.
