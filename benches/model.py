@@ -15,9 +15,12 @@ MODEL = ROOT / "model"
 ROWS = 16
 
 # Slot and read timing shared by the decks and the model's testbench (ns)
+# The first slot waits 200 us after power-up, because the bias block's 1 nA
+# alone charges the IREF line's wire load, and a slot that finds the line low
+# pulls the stored gate below its level.
 CYCLE = 100
 SLOT = 512 * CYCLE
-FIRST = 20_000
+FIRST = 200_000
 READ = FIRST + ROWS * SLOT + 2048 * CYCLE + 4_000_000
 LENGTH = 16 * CYCLE
 SAMPLE = 1_500
@@ -45,6 +48,10 @@ STEP_READS = [-100, 100, 500, 1_000, 1_500, 4_900]
 STAIRS = np.linspace(0.26, 0.70, 12)
 STAIR = 10_000
 STEP_START = 40_000
+
+# Estimated wire loads of the schematic pixel block
+WIRE_SHARED = "77f"
+WIRE_ROW = "15f"
 
 DECADE_NAMES = ["10pa", "100pa", "1na", "10na", "100na"]
 BAND_NAMES = ["10pa_100pa", "100pa_1na", "1na_10na", "10na_100na"]
@@ -126,8 +133,12 @@ def pixel_deck(signoff_header, netlist):
         *[f"xpixel{row} VDD 0 PD{row} COL IREF VREF VBK VBC SEL{row} SELB{row} CALG{row} CALD{row} "
           f"CALS{row} CALSB{row} pixel" for row in range(ROWS)],
         "xsource VDD 0 COL VBK VBC column_source",
-        "* Column line to the buffer, and the buffer's input",
-        "ccol COL 0 15f",
+        "* Estimated wiring of the schematic core, at 0.15 fF/um: the shared lines run",
+        "* 450 um along the pixels and 60 um to the bias block or the buffer, and each",
+        "* row line 20 um across its tile and 80 um to its driver",
+        *[f"c{name.lower()} {name} 0 {WIRE_SHARED}" for name in ["COL", "IREF", "VREF", "VBK", "VBC"]],
+        *[f"c{line.lower()}{row} {line}{row} 0 {WIRE_ROW}" for row in range(ROWS)
+          for line in ["SEL", "SELB", "CALG", "CALD", "CALS", "CALSB"]],
         "* Breakpoints at the recovery reads",
         f"vmark mark 0 pwl(0 0 {joins})",
         "rmark mark 0 1meg",
