@@ -26,6 +26,6 @@ Without wire loads on the pixel block (right-hand column) the model row had 0.52
 
 The pixel block's schematic pixels first ran without wire loads, which gave the errors in the right-hand column above. The estimate of the first cut, 0.15 fF/um, was then added as 77 fF on COL, IREF, VREF, VBK and VBC (450 um along the pixels and 60 um to the bias block) and 15 fF on each row line. The error fell to 2.22 mV at tt and 3.64 mV at ff_hot but rose to 5.30 mV at ss_cold (`signoff sim signoff/ditcal.toml model`, 2026-12-23). Only row 0 was off, 8 mV below the extracted column's row 0.
 
-Row 0 is calibrated first, 5 us after reset. With 77 fF to ground the IREF line had charged from the bias block's 1 nA alone to 0.16 V by then, where without the load it had reached 1.69 V. When CALD rose, the line pulled the precharged gate down to 0.76 V, below its level of 0.88 V, and the 1 nA could not bring it back within the diode phase. In the extraction much of the line's 85 fF couples to nets that rise with the supply, and its row 0 reads within 0.3 mV of the other rows' law. The function bench, whose first slot also comes right after reset, reads every row of the extracted column within 0.08 decade.
+Row 0 is calibrated first, 5 us after reset. With 77 fF to ground the IREF line had charged from the bias block's 1 nA alone to 0.16 V by then, where without the load it had reached 1.69 V. When CALD rose, the line pulled the precharged gate down to 0.76 V, below its level of 0.88 V, and the 1 nA could not bring it back within the diode phase. In the extraction much of the line's 85 fF couples to nets that rise with the supply, and at ss_cold the extracted column's row 0 settles at 588.2 mV, where the pixel block without loads put it (588.3 mV). The function bench, whose first slot also comes right after reset, reads every row of the extracted column within 0.08 decade.
 
 The model bench's decks now start the first slot 200 us after power-up, and the pixel block keeps the wire loads. The errors are 2.21, 1.78 and 3.66 mV at tt, ss_cold and ff_hot.
