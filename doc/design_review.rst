@@ -256,5 +256,5 @@ Findings of the model
    * - M2
      - medium
      - With its log law fitted on the extracted core, the model followed every change of the pixel, so a gate store entered at a tenth of its width in the pixel schematic still agreed with the extracted column within 1.1 mV. The model row could not catch a schematic that no longer matched the layout (doc/notes, column model against the column).
-     - The pixel block runs sixteen schematic pixels, the follower and buffer come from the extracted core, and the column is extracted. The planted fault tests/faults/gate_store_width.patch enters CG 1 um wide.
-     - model bench (``signoff run signoff/ditcal.toml`` in CI): 2.83, 1.79 and 4.48 mV at tt, ss_cold and ff_hot (limit 5), mostly the 2.0 to 3.4 mV by which the extracted log node sits above the schematic's. The planted fault gives 65 mV at tt (``signoff sim`` on a patched copy), and the same run's faults check finds the row failed with it.
+     - The pixel block runs sixteen schematic pixels with estimated wire loads, the follower and buffer come from the extracted core, and the column is extracted. The planted fault tests/faults/gate_store_width.patch enters CG 1 um wide.
+     - model bench (``signoff run signoff/ditcal.toml`` in CI): 2.21, 1.78 and 3.66 mV at tt, ss_cold and ff_hot (limit 5), mostly an offset by which the extracted log node sits above the schematic's. The planted fault gives 65 mV at tt (``signoff sim`` on a patched copy), and the same run's faults check finds the row failed with it.

@@ -28,14 +28,14 @@ The table gives the worst corner of each row of the specification from `bash .ci
 | Buffer phase margin into 2 pF (deg) | 55 | 64.4 | ff_hot | schematic |
 | Stored-gate droop over 1 ms at 70 C (mV) | 3 | 0.24 | every corner | schematic pixel; 0.23 on the extracted core |
 | Supply current (uA) | 200 at tt | 102.5 | tt | extracted core |
-| Model against the extracted column (mV) | 5 | 4.48 | ff_hot | model |
+| Model against the extracted column (mV) | 5 | 3.66 | ff_hot | model |
 | Function, worst decode error (decade) | 0.13 | 0.080 | ff_hot | extracted core with the RTL |
 | Swing (mV) | 200 at tt | 273.9 | tt | extracted core |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | RTL in Icarus |
 | Sequencer setup and hold slack, slow and fast, 5% derate (ns) | 0 | 28.863, 0.245 | slow, fast | routed sequencer |
 | Sequencer routing violations | 0 | 0 | | routed sequencer |
 
-The model row has the least margin. Its error is mostly the 2.0 to 3.4 mV by which the extracted core's log node sits above the schematic pixel's, on which the model's log law is fitted (doc/notes, column model against the column).
+The model row has the least margin. Its error is mostly the offset by which the extracted core's log node sits above the schematic pixel's, on which the model's log law is fitted (doc/notes, column model against the column).
 
 The findings of the design reviews, and the runs that close them, are in doc/design_review.rst, and the design failures met on the way, each with its cause and fix, in doc/notes.
 

@@ -165,14 +165,14 @@ model/column_model.sv is a real-number SystemVerilog model of the column for sys
 | light_of(volts) | light that gives a sample, the inverse of settled_out |
 | set_pixel_offset(row, at_10pa, at_1na, at_100na), column_offset | offsets for frame statistics |
 
-The model bench (benches/model.py, bench model) fits the parameters at each corner from block simulations that it runs itself, and compares the model with the whole extracted column on the same light and schedule. The log law, the dip after a slot, the select kick, the droop and the log node's capacitance come from sixteen schematic pixels with the schematic column source and the bias block. The follower and buffer come from the extracted core with the buffer, with each log node held by a source. Because the pixel block is the schematic, the model row also bounds what the layout adds to the log node, which is most of its error: the extracted core holds its stored gates 2.5 to 3.1 mV higher than the schematic pixels at tt. The model error in each decade of light, from the model bench of the same CI run, is given below. The row model takes the largest.
+The model bench (benches/model.py, bench model) fits the parameters at each corner from block simulations that it runs itself, and compares the model with the whole extracted column on the same light and schedule. The log law, the dip after a slot, the select kick, the droop and the log node's capacitance come from sixteen schematic pixels with the schematic column source, the bias block and estimated wire loads. The follower and buffer come from the extracted core with the buffer, with each log node held by a source. Because the pixel block is the schematic, the model row also bounds what the layout adds to the log node, which is most of its error. The model error in each decade of light, from the model bench of the same CI run, is given below. The row model takes the largest.
 
 | Decade of light | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|
-| 10 pA to 100 pA | 2.83 | 1.79 | 4.48 |
-| 100 pA to 1 nA | 2.80 | 1.52 | 3.26 |
-| 1 nA to 10 nA | 2.25 | 1.03 | 3.09 |
-| 10 nA to 100 nA | 2.18 | 1.33 | 2.83 |
+| 10 pA to 100 pA | 2.21 | 1.78 | 3.66 |
+| 100 pA to 1 nA | 2.19 | 1.43 | 2.43 |
+| 1 nA to 10 nA | 1.63 | 0.91 | 2.24 |
+| 10 nA to 100 nA | 1.55 | 1.22 | 1.97 |
 
 ### Frame fixed-pattern noise
 
