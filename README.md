@@ -41,19 +41,18 @@ The findings of the design reviews, and the runs that close them, are in doc/des
 
 ## Run time
 
-Each long bench prints its own CPU time as `cpu_s`. The figures are from the CI run of 2026-12-23 on this machine's 8 cores, where the benches of all corners and the flow ran at once.
+Each long bench prints its own CPU time as `cpu_s`. The figures are from the last CI run of 2026-12-23 on this machine's 8 cores, where the benches of all corners and the flow ran at once. The time-outs are three times the slowest wall time seen in the CI runs of that day or more.
 
 | Bench | CPU time per corner or sample (s) | Time-out (minutes) |
 |---|---|---|
-| function | 204 to 241 (up to 294 s of wall time) | 16 |
-| spread | 106 to 149 a sample (up to 175 s of wall time) | 10 |
-| model | 105 to 116, in three decks run side by side | 12 |
-| conformity | 49 to 65 | 5 |
-| settling | 66 to 68 | 5 |
-| flow | 356 to 393 s of wall time, no corners | 25 |
+| function | 214 to 237 (up to 294 s of wall time in an earlier run) | 16 |
+| spread | 100 to 136 a sample | 10 |
+| model | 96 to 111, in three decks run side by side | 12 |
+| conformity, settling | 49 to 64 | 5 |
+| flow | 372 s of wall time (up to 393 s), no corners | 25 |
 | logic | 38 s of wall time alone (`make logic`), no corners | |
 
-The column's spec check took 622 s and its planted faults 96 s, and the core's configuration 25 s. The whole of CI (`bash .ci/run` on a clean clone with an empty HOME) took 13 minutes 24 s.
+The column's spec check took 617 s and its planted faults 107 s, and the core's configuration 24 s. The whole of CI (`bash .ci/run` on a clean clone with an empty HOME) took 13 minutes 16 s.
 
 ## Using it
 

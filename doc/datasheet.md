@@ -94,7 +94,7 @@ The table gives every row of the specification and of the project's own configur
 | buffer_pm | 71.8 | 78.7 | 64.4 | at least 55 | deg | 9.44 (17%) | schematic |
 | droop | 0.24 | 0.24 | 0.24 | at most 3 | mV | 2.76 (92%) | schematic pixel |
 | supply | 102.5 |  |  | at most 200 | uA | 97.5 (49%) | extracted core, RTL in d_cosim |
-| model | 2.83 | 1.79 | 4.48 | at most 5 | mV | 0.52 (10%) | model against extracted column |
+| model | 2.21 | 1.77 | 3.66 | at most 5 | mV | 1.34 (27%) | model against extracted column |
 | function | 0.054 | 0.041 | 0.08 | at most 0.13 | decade | 0.05 (39%) | extracted core, RTL in d_cosim |
 | swing | 273.9 |  |  | at least 200 | mV | 73.9 (37%) | extracted core |
 | logic_bench | 0 |  |  | at most 0 | failures | 0 | RTL in Icarus |
