@@ -53,6 +53,10 @@ STEP_START = 40_000
 WIRE_SHARED = "77f"
 WIRE_ROW = "15f"
 
+# Centres of the model's follower and buffer polynomials (V), as in column_model.sv
+PD_MID = 0.45
+COL_MID = 0.9
+
 DECADE_NAMES = ["10pa", "100pa", "1na", "10na", "100na"]
 BAND_NAMES = ["10pa_100pa", "100pa_1na", "1na_10na", "10na_100na"]
 
@@ -299,8 +303,7 @@ def fit_recovery(pixel, parameters, droop_rate):
         volts = efold(parameters, current)
         times, logs = [], []
         for index, after in enumerate(RECOVERY):
-            held = FIRST + row * SLOT + JOIN + after - (FIRST + row * SLOT + HOLD)
-            level = law(parameters, current) + droop_rate * held * 1e-9
+            level = law(parameters, current) + droop_rate * (JOIN + after - HOLD) * 1e-9
             gap = pixel[f"recover{index}_v"][row] - level
             if abs(gap) < SMALLEST_FIT_MV * 1e-3:
                 continue
@@ -320,8 +323,8 @@ def fit_recovery(pixel, parameters, droop_rate):
 def fit_path(path):
     """Follower around PD_MID and buffer around COL_MID, as in the model."""
     pd, col, out = path["pd_v"], path["col_v"], path["out_v"]
-    cube, curve, gain, offset = np.polyfit(pd - 0.45, col, 3)
-    buffer_gain, buffer_intercept = np.polyfit(col - 0.9, out - col, 1)
+    cube, curve, gain, offset = np.polyfit(pd - PD_MID, col, 3)
+    buffer_gain, buffer_intercept = np.polyfit(col - COL_MID, out - col, 1)
     return {"follower_offset": offset, "follower_gain": gain, "follower_curve": curve, "follower_cube": cube,
             "buffer_offset": buffer_intercept, "buffer_gain": 1 + buffer_gain}
 
@@ -391,6 +394,17 @@ def parameter_lines(parameters, vref, idle):
     return "".join(f"{name} {value:.9g}\n" for name, value in values.items())
 
 
+def read_parameter(path, name):
+    """One parameter of a file that parameter_lines wrote."""
+    found = [line.split() for line in Path(path).read_text().splitlines() if line.split()[:1] == [name]]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise MeasureError(f"{path}: expected one line '{name} VALUE'")
+    try:
+        return float(found[0][1])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} is not a number: {found[0][1]}")
+
+
 def compare(column, model):
     """Largest model error in each decade of light, 10 pA to 100 nA (mV)."""
     if len(column["out_v"]) != ROWS or len(model["out_v"]) != ROWS:
@@ -414,9 +428,9 @@ def compare(column, model):
 def run_spice(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    log = open(folder / f"{name}.log", "w")
     print(f"model: simulating {name}", file=sys.stderr)
-    return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
 def finish(folder, name, process):

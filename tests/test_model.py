@@ -188,3 +188,15 @@ def test_model_refuses_a_missing_or_unknown_parameter(tmp_path):
     assert missing.returncode != 0 or "model_tb: done" not in missing.stdout
     unknown = run_model(tmp_path, "".join(lines) + "gain_typo 1\n")
     assert unknown.returncode != 0 or "model_tb: done" not in unknown.stdout
+
+
+def test_parameter_reader_takes_one_named_line(tmp_path):
+    print("model: reading one parameter back")
+    path = tmp_path / "parameters.txt"
+    path.write_text((CASES / "model_parameters.txt").read_text())
+    assert model.read_parameter(path, "slope") == pytest.approx(0.07)
+    assert model.read_parameter(path, "vref") == pytest.approx(0.45)
+    for text in ["vref 0.45\n", "slope 0.07\nslope 0.08\n", "slope seventy\n", "slope 0.07 mV\n"]:
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            model.read_parameter(path, "slope")

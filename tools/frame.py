@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError, read_table  # noqa: E402
+from model import read_parameter  # noqa: E402
 
 CONFIG = "signoff/ditcal.toml"
 ROWS = 16
@@ -31,7 +32,6 @@ FRAME_SEED = 7
 OFFSET_LINE = re.compile(r"^offset_mv\s*=\s*(\S+)", re.M)
 VREF_LINE = re.compile(r"^vref_v\s*=\s*(\S+)", re.M)
 IREF_LINE = re.compile(r"^iref_na\s*=\s*(\S+)", re.M)
-SLOPE_LINE = re.compile(r"^slope\s+(\S+)", re.M)
 SOURCE_LINE = re.compile(r"^i_source_ua\s*=\s*(\S+)", re.M)
 
 
@@ -183,7 +183,7 @@ def main():
         parameters = out / "model" / "spec" / "model" / "tt" / "model_parameters.txt"
         if not parameters.is_file():
             raise MeasureError(f"no model parameters at {parameters}")
-        slope = one_value(parameters, SLOPE_LINE, "slope")
+        slope = read_parameter(parameters, "slope")
         biases = bias_offsets(sample_folders(out / "bias", "bias_dc"), slope)
         sources = source_offsets(sample_folders(out / "source", "source_match"))
 

@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from logic import MODEL, BenchError, logic_figures  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from model import read_parameter  # noqa: E402
 
 SPACINGS = [768, 1024, 1536, 2048, 3072, 4096]
 FIGURES = ["round_ms", "row_share_pct", "frame_rate_khz", "longest_gap_us", "pair_pause_us", "failures"]
@@ -31,15 +33,6 @@ CHOICE = """
 
 The default SLOT_SPACING is 1024 cycles. It is the shortest power of two above 830 cycles, so neighbouring rows are never busy together and every window of two or more rows reads without a pause, while each row is recalibrated every 1.64 ms. A longer spacing raises the share of time a row can be read, but only a window of one row gains from that, because the full window's frame rate hardly moves. It also lets the stored gate drift for longer, by droop and by any change of temperature since the slot. A shorter spacing than 830 cycles makes neighbouring rows' slots overlap and stops two-row windows for tens of microseconds a round.
 """
-
-
-def droop_rate(path):
-    """Drift of the log node in V/s from a parameter file of the model bench."""
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0] == "droop_rate":
-            return float(fields[1])
-    raise BenchError(f"{path}: no droop_rate")
 
 
 def run_spacing(out, model, spacing):
@@ -74,8 +67,8 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=3)
     arguments = parser.parse_args(argv)
     try:
-        droop = droop_rate(arguments.droop)
-    except (BenchError, OSError) as error:
+        droop = read_parameter(arguments.droop, "droop_rate")
+    except (MeasureError, OSError) as error:
         print(f"schedule: {error}", file=sys.stderr)
         return 1
 
