@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 ibias vddb ibias 5u
 
-xdut vddb 0 ibias vbk vbc vbn iref vref bias
+xdut vddb 0 ibias vbk vbc vbn iref vref vcl bias
 
 * column source as the VBK and VBC load
 xcol vdd 0 col vbk vbc column_source

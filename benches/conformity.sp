@@ -38,22 +38,22 @@ xphoto14 PD14 0 photodiode current={light(14)}
 xphoto15 PD15 0 photodiode current={light(15)}
 
 * Calibrate every row in turn, then read them in order
-xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tlen}
-xrow1 SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 rowlines tcal={tfirst+1*tslot} tread={tread+1*tlen}
-xrow2 SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 rowlines tcal={tfirst+2*tslot} tread={tread+2*tlen}
-xrow3 SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 rowlines tcal={tfirst+3*tslot} tread={tread+3*tlen}
-xrow4 SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 rowlines tcal={tfirst+4*tslot} tread={tread+4*tlen}
-xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 rowlines tcal={tfirst+5*tslot} tread={tread+5*tlen}
-xrow6 SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 rowlines tcal={tfirst+6*tslot} tread={tread+6*tlen}
-xrow7 SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 rowlines tcal={tfirst+7*tslot} tread={tread+7*tlen}
-xrow8 SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 rowlines tcal={tfirst+8*tslot} tread={tread+8*tlen}
-xrow9 SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 rowlines tcal={tfirst+9*tslot} tread={tread+9*tlen}
-xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 rowlines tcal={tfirst+10*tslot} tread={tread+10*tlen}
-xrow11 SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 rowlines tcal={tfirst+11*tslot} tread={tread+11*tlen}
-xrow12 SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 rowlines tcal={tfirst+12*tslot} tread={tread+12*tlen}
-xrow13 SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 rowlines tcal={tfirst+13*tslot} tread={tread+13*tlen}
-xrow14 SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 rowlines tcal={tfirst+14*tslot} tread={tread+14*tlen}
-xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 rowlines tcal={tfirst+15*tslot} tread={tread+15*tlen}
+xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 CLAMPB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tlen}
+xrow1 SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 CLAMPB1 rowlines tcal={tfirst+1*tslot} tread={tread+1*tlen}
+xrow2 SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 CLAMPB2 rowlines tcal={tfirst+2*tslot} tread={tread+2*tlen}
+xrow3 SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 CLAMPB3 rowlines tcal={tfirst+3*tslot} tread={tread+3*tlen}
+xrow4 SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 CLAMPB4 rowlines tcal={tfirst+4*tslot} tread={tread+4*tlen}
+xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 CLAMPB5 rowlines tcal={tfirst+5*tslot} tread={tread+5*tlen}
+xrow6 SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 CLAMPB6 rowlines tcal={tfirst+6*tslot} tread={tread+6*tlen}
+xrow7 SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 CLAMPB7 rowlines tcal={tfirst+7*tslot} tread={tread+7*tlen}
+xrow8 SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 CLAMPB8 rowlines tcal={tfirst+8*tslot} tread={tread+8*tlen}
+xrow9 SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 CLAMPB9 rowlines tcal={tfirst+9*tslot} tread={tread+9*tlen}
+xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 CLAMPB10 rowlines tcal={tfirst+10*tslot} tread={tread+10*tlen}
+xrow11 SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 CLAMPB11 rowlines tcal={tfirst+11*tslot} tread={tread+11*tlen}
+xrow12 SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 CLAMPB12 rowlines tcal={tfirst+12*tslot} tread={tread+12*tlen}
+xrow13 SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 CLAMPB13 rowlines tcal={tfirst+13*tslot} tread={tread+13*tlen}
+xrow14 SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 CLAMPB14 rowlines tcal={tfirst+14*tslot} tread={tread+14*tlen}
+xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 CLAMPB15 rowlines tcal={tfirst+15*tslot} tread={tread+15*tlen}
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@
 .include $ROOT/benches/pixel_setup.inc
 
 * One slot and no read
-xrow SEL SELB CALG CALD CALS CALSB rowlines tcal={tslot}
+xrow SEL SELB CALG CALD CALS CALSB CLAMPB rowlines tcal={tslot}
 
 * Test current into G, zero in the first run
 * The second run charges G with itest from 1 us after hold, so the change in

@@ -17,7 +17,7 @@
 
 .include $ROOT/benches/pixel_setup.inc
 
-xrow SEL SELB CALG CALD CALS CALSB rowlines tcal={tslot} tcal2={tslot2} join={join}
+xrow SEL SELB CALG CALD CALS CALSB CLAMPB rowlines tcal={tslot} tcal2={tslot2} join={join}
 
 .control
 set num_threads=1

@@ -82,7 +82,7 @@ def row_lines(tread_ns, tlen_ns, calibrate=True, again=False):
     for row in range(ROWS):
         tcal = seconds(FIRST + row * SLOT) if calibrate else "1"
         tcal2 = seconds(second_slot(row)) if again and row in SECOND_ROWS else "2"
-        text.append(f"xrow{row} SEL{row} SELB{row} CALG{row} CALD{row} CALS{row} CALSB{row} rowlines "
+        text.append(f"xrow{row} SEL{row} SELB{row} CALG{row} CALD{row} CALS{row} CALSB{row} CLAMPB{row} rowlines "
                     f"tcal={tcal} tread={seconds(tread_ns[row])} tlen={seconds(tlen_ns[row])} tcal2={tcal2}")
     return "\n".join(text)
 
@@ -133,16 +133,16 @@ def pixel_deck(signoff_header, netlist):
         header("Ditcal model: pixel block", signoff_header, netlist),
         "vdd VDD 0 pwl(0 0 10u {vdd})",
         "ibias VDD IBIAS pwl(0 0 10u 5u)",
-        "xbias VDD 0 IBIAS VBK VBC VBN IREF VREF bias",
+        "xbias VDD 0 IBIAS VBK VBC VBN IREF VREF VCL bias",
         *[f"xpixel{row} VDD 0 PD{row} COL IREF VREF VBK VBC SEL{row} SELB{row} CALG{row} CALD{row} "
-          f"CALS{row} CALSB{row} pixel" for row in range(ROWS)],
+          f"CALS{row} CALSB{row} VCL CLAMPB{row} pixel" for row in range(ROWS)],
         "xsource VDD 0 COL VBK VBC column_source",
         "* Estimated wiring of the schematic core, at 0.15 fF/um: the shared lines run",
         "* 450 um along the pixels and 60 um to the bias block or the buffer, and each",
         "* row line 20 um across its tile and 80 um to its driver",
-        *[f"c{name.lower()} {name} 0 {WIRE_SHARED}" for name in ["COL", "IREF", "VREF", "VBK", "VBC"]],
+        *[f"c{name.lower()} {name} 0 {WIRE_SHARED}" for name in ["COL", "IREF", "VREF", "VBK", "VBC", "VCL"]],
         *[f"c{line.lower()}{row} {line}{row} 0 {WIRE_ROW}" for row in range(ROWS)
-          for line in ["SEL", "SELB", "CALG", "CALD", "CALS", "CALSB"]],
+          for line in ["SEL", "SELB", "CALG", "CALD", "CALS", "CALSB", "CLAMPB"]],
         "* Breakpoints at the recovery reads",
         f"vmark mark 0 pwl(0 0 {joins})",
         "rmark mark 0 1meg",

@@ -26,6 +26,7 @@ xcolumn VDD 0 IBIAS OUT
 + CALD0 CALD1 CALD2 CALD3 CALD4 CALD5 CALD6 CALD7 CALD8 CALD9 CALD10 CALD11 CALD12 CALD13 CALD14 CALD15
 + CALS0 CALS1 CALS2 CALS3 CALS4 CALS5 CALS6 CALS7 CALS8 CALS9 CALS10 CALS11 CALS12 CALS13 CALS14 CALS15
 + CALSB0 CALSB1 CALSB2 CALSB3 CALSB4 CALSB5 CALSB6 CALSB7 CALSB8 CALSB9 CALSB10 CALSB11 CALSB12 CALSB13 CALSB14 CALSB15
++ CLAMPB0 CLAMPB1 CLAMPB2 CLAMPB3 CLAMPB4 CLAMPB5 CLAMPB6 CLAMPB7 CLAMPB8 CLAMPB9 CLAMPB10 CLAMPB11 CLAMPB12 CLAMPB13 CLAMPB14 CLAMPB15
 + column
 
 * Bench photodiode with its shot noise
@@ -50,19 +51,21 @@ fshot PD VSS vshot 1
 .ends photodiode
 
 * Idle row lines with a standard cell's output resistance
-.subckt idlerow SEL SELB CALG CALD CALS CALSB
+.subckt idlerow SEL SELB CALG CALD CALS CALSB CLAMPB
 vsel seld 0 0
 vselb selbd 0 {vdd}
 vcalg calgd 0 0
 vcald caldd 0 0
 vcals calsd 0 0
 vcalsb calsbd 0 {vdd}
+vclampb clampbd 0 {vdd}
 rsel seld SEL 1.5k
 rselb selbd SELB 1.5k
 rcalg calgd CALG 1.5k
 rcald caldd CALD 1.5k
 rcals calsd CALS 1.5k
 rcalsb calsbd CALSB 1.5k
+rclampb clampbd CLAMPB 1.5k
 .ends idlerow
 
 * Row 0 in its diode phase (cal=1) or selected (cal=0)
@@ -72,30 +75,32 @@ vcalg0 calgd0 0 {cal*vdd}
 vcald0 caldd0 0 {cal*vdd}
 vcals0 calsd0 0 {cal*vdd}
 vcalsb0 calsbd0 0 {(1-cal)*vdd}
+vclampb0 clampbd0 0 {(1-cal)*vdd}
 rsel0 seld0 SEL0 1.5k
 rselb0 selbd0 SELB0 1.5k
 rcalg0 calgd0 CALG0 1.5k
 rcald0 caldd0 CALD0 1.5k
 rcals0 calsd0 CALS0 1.5k
 rcalsb0 calsbd0 CALSB0 1.5k
+rclampb0 clampbd0 CLAMPB0 1.5k
 xphoto0 PD0 0 photodiode current={light}
 
 * Rows 1 to 15 idle at 1 nA
-xrow1 SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 idlerow
-xrow2 SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 idlerow
-xrow3 SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 idlerow
-xrow4 SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 idlerow
-xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 idlerow
-xrow6 SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 idlerow
-xrow7 SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 idlerow
-xrow8 SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 idlerow
-xrow9 SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 idlerow
-xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 idlerow
-xrow11 SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 idlerow
-xrow12 SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 idlerow
-xrow13 SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 idlerow
-xrow14 SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 idlerow
-xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 idlerow
+xrow1 SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 CLAMPB1 idlerow
+xrow2 SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 CLAMPB2 idlerow
+xrow3 SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 CLAMPB3 idlerow
+xrow4 SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 CLAMPB4 idlerow
+xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 CLAMPB5 idlerow
+xrow6 SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 CLAMPB6 idlerow
+xrow7 SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 CLAMPB7 idlerow
+xrow8 SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 CLAMPB8 idlerow
+xrow9 SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 CLAMPB9 idlerow
+xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 CLAMPB10 idlerow
+xrow11 SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 CLAMPB11 idlerow
+xrow12 SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 CLAMPB12 idlerow
+xrow13 SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 CLAMPB13 idlerow
+xrow14 SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 CLAMPB14 idlerow
+xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 CLAMPB15 idlerow
 xphoto1 PD1 0 photodiode current=1n
 xphoto2 PD2 0 photodiode current=1n
 xphoto3 PD3 0 photodiode current=1n

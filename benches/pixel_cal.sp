@@ -11,7 +11,7 @@
 .include $ROOT/benches/pixel_setup.inc
 
 * One slot and no read
-xrow SEL SELB CALG CALD CALS CALSB rowlines tcal={tslot}
+xrow SEL SELB CALG CALD CALS CALSB CLAMPB rowlines tcal={tslot}
 
 .control
 set num_threads=1

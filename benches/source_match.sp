@@ -5,7 +5,7 @@
 vdd VDD 0 {vdd}
 vpixel VDDP 0 {vdd}
 ibias VDD IBIAS 5u
-xbias VDD 0 IBIAS VBK VBC VBN IREF VREF bias
+xbias VDD 0 IBIAS VBK VBC VBN IREF VREF VCL bias
 iref_load 0 VREF 1n
 vline line 0 0.85
 rline IREF line 1k
@@ -13,7 +13,7 @@ rline IREF line 1k
 * One idle pixel, log node swept, calibration lines in hold
 * SP is held open so that the floating stored gate carries no load current.
 vpd PD 0 0.45
-xpixel VDDP 0 PD COLX IREF VREF VBK VBC 0 VDD 0 0 0 0 pixel
+xpixel VDDP 0 PD COLX IREF VREF VBK VBC 0 VDD 0 0 0 0 VCL VDD pixel
 vcolx COLX 0 1.0
 
 * Column source with its output held at the idle follower's level

@@ -8,8 +8,9 @@
 + CALD0 CALD1 CALD2 CALD3 CALD4 CALD5 CALD6 CALD7 CALD8 CALD9 CALD10 CALD11 CALD12 CALD13 CALD14 CALD15
 + CALS0 CALS1 CALS2 CALS3 CALS4 CALS5 CALS6 CALS7 CALS8 CALS9 CALS10 CALS11 CALS12 CALS13 CALS14 CALS15
 + CALSB0 CALSB1 CALSB2 CALSB3 CALSB4 CALSB5 CALSB6 CALSB7 CALSB8 CALSB9 CALSB10 CALSB11 CALSB12 CALSB13 CALSB14 CALSB15
++ CLAMPB0 CLAMPB1 CLAMPB2 CLAMPB3 CLAMPB4 CLAMPB5 CLAMPB6 CLAMPB7 CLAMPB8 CLAMPB9 CLAMPB10 CLAMPB11 CLAMPB12 CLAMPB13 CLAMPB14 CLAMPB15
 
-xcore VDD VSS COLP IREF VREF VBK VBC
+xcore VDD VSS COLP IREF VREF VBK VBC VCL
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
@@ -17,9 +18,10 @@ xcore VDD VSS COLP IREF VREF VBK VBC
 + CALD0 CALD1 CALD2 CALD3 CALD4 CALD5 CALD6 CALD7 CALD8 CALD9 CALD10 CALD11 CALD12 CALD13 CALD14 CALD15
 + CALS0 CALS1 CALS2 CALS3 CALS4 CALS5 CALS6 CALS7 CALS8 CALS9 CALS10 CALS11 CALS12 CALS13 CALS14 CALS15
 + CALSB0 CALSB1 CALSB2 CALSB3 CALSB4 CALSB5 CALSB6 CALSB7 CALSB8 CALSB9 CALSB10 CALSB11 CALSB12 CALSB13 CALSB14 CALSB15
++ CLAMPB0 CLAMPB1 CLAMPB2 CLAMPB3 CLAMPB4 CLAMPB5 CLAMPB6 CLAMPB7 CLAMPB8 CLAMPB9 CLAMPB10 CLAMPB11 CLAMPB12 CLAMPB13 CLAMPB14 CLAMPB15
 + core
 xbuffer VDD VSS COL OUT OUT VBN buffer
-xbias VDD VSS IBIAS VBK VBC VBN IREF VREF bias
+xbias VDD VSS IBIAS VBK VBC VBN IREF VREF VCL bias
 
 * Estimated wiring outside the drawn core
 * The core's own wiring comes from its extraction. Wire capacitance is taken
@@ -29,11 +31,12 @@ xbias VDD VSS IBIAS VBK VBC VBN IREF VREF bias
 rcol COLP COL 30
 ccol COL VSS 9f
 
-* IREF, VREF, VBK and VBC each run 60 um from the bias block to the core's lower edge
+* IREF, VREF, VBK, VBC and VCL each run 60 um from the bias block to the core's lower edge
 ciref IREF VSS 9f
 cvref VREF VSS 9f
 cvbk VBK VSS 9f
 cvbc VBC VSS 9f
+cvcl VCL VSS 9f
 
 * Each row line runs 80 um from its driver to the core's side
 csel0 SEL0 VSS 12f
@@ -132,4 +135,20 @@ ccalsb12 CALSB12 VSS 12f
 ccalsb13 CALSB13 VSS 12f
 ccalsb14 CALSB14 VSS 12f
 ccalsb15 CALSB15 VSS 12f
+cclampb0 CLAMPB0 VSS 12f
+cclampb1 CLAMPB1 VSS 12f
+cclampb2 CLAMPB2 VSS 12f
+cclampb3 CLAMPB3 VSS 12f
+cclampb4 CLAMPB4 VSS 12f
+cclampb5 CLAMPB5 VSS 12f
+cclampb6 CLAMPB6 VSS 12f
+cclampb7 CLAMPB7 VSS 12f
+cclampb8 CLAMPB8 VSS 12f
+cclampb9 CLAMPB9 VSS 12f
+cclampb10 CLAMPB10 VSS 12f
+cclampb11 CLAMPB11 VSS 12f
+cclampb12 CLAMPB12 VSS 12f
+cclampb13 CLAMPB13 VSS 12f
+cclampb14 CLAMPB14 VSS 12f
+cclampb15 CLAMPB15 VSS 12f
 .ends column

@@ -110,3 +110,26 @@ C {devices/ipin.sym} 600 280 0 0 {name=p10 lab=CALG}
 C {devices/ipin.sym} 600 300 0 0 {name=p11 lab=CALD}
 C {devices/ipin.sym} 600 320 0 0 {name=p12 lab=CALS}
 C {devices/ipin.sym} 600 340 0 0 {name=p13 lab=CALSB}
+T {Log-node clamp. Its gate is at VCL only in a slot and from
+reset to the row's first slot, so PD stays above VSS up to 10 uA.
+W 1 keeps its junction on PD near 0.1 pA at 70 C} 540 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MC L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 470 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l54 lab=CN}
+C {devices/lab_pin.sym} 620 530 0 1 {name=l55 lab=PD}
+C {devices/lab_pin.sym} 620 500 0 1 {name=l56 lab=VSS}
+T {Clamp gate driver on VCL. lvt, so it passes
+VCL with CLAMPB low at ss_cold} 740 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 500 0 0 {name=MCP L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 470 0 1 {name=l57 lab=VCL}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l58 lab=CLAMPB}
+C {devices/lab_pin.sym} 820 530 0 1 {name=l59 lab=CN}
+C {devices/lab_pin.sym} 820 500 0 1 {name=l60 lab=VDD}
+T {Clamp gate pull-down} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MCN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 470 0 1 {name=l61 lab=CN}
+C {devices/lab_pin.sym} 980 500 0 0 {name=l62 lab=CLAMPB}
+C {devices/lab_pin.sym} 1020 530 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 1020 500 0 1 {name=l64 lab=VSS}
+C {devices/ipin.sym} 600 360 0 0 {name=p15 lab=VCL}
+C {devices/ipin.sym} 600 380 0 0 {name=p16 lab=CLAMPB}
