@@ -69,6 +69,11 @@ crossings: layout netlists
 frame: layout netlists
 	$(PYTHON) tools/frame.py --out build/frame --doc doc/frame.md
 
+# Run the overload and power-up records, outside CI, and write doc/overload.md
+.PHONY: overload-record
+overload-record: layout netlists
+	$(PYTHON) tools/overload_record.py --out build/overload_record --doc doc/overload.md
+
 # Rewrite the datasheet's results table from the last sign-off runs in build/signoff
 .PHONY: datasheet
 datasheet:

@@ -12,13 +12,15 @@ FLOOR_NAME = "overload_pd.dat"
 BRIGHTEST = 100e-9
 
 
-def overload(current, plain, overloaded):
+def overload(current, overload_current, plain, overloaded):
     """Compare each row's read with its read in the column without the overload."""
     if len(current) < 3:
         raise MeasureError("fewer than three rows")
-    over = current > 1.5 * BRIGHTEST
-    if over.sum() != 1:
-        raise MeasureError(f"expected one overloaded row, found {int(over.sum())}")
+    if np.any(current > 1.5 * BRIGHTEST):
+        raise MeasureError("the plain column has a row above 100 nA")
+    over = overload_current > 1.5 * BRIGHTEST
+    if over.sum() != 1 or np.any((overload_current != current) & ~over):
+        raise MeasureError("expected one overloaded row and every other row as in the plain column")
     bright = np.isclose(current, BRIGHTEST, rtol=1e-3, atol=0)
     if bright.sum() != 1:
         raise MeasureError("no single row at 100 nA")
@@ -49,8 +51,8 @@ def floor(column, low):
 
 
 def measure(path):
-    table = read_table(path, ["current_a", "out_v", "overload_out_v"])
-    figures = overload(table["current_a"], table["out_v"], table["overload_out_v"])
+    table = read_table(path, ["current_a", "overload_current_a", "out_v", "overload_out_v"])
+    figures = overload(table["current_a"], table["overload_current_a"], table["out_v"], table["overload_out_v"])
     lows = read_table(os.path.join(os.path.dirname(path), FLOOR_NAME), ["column", "row", "pd_min_v"])
     figures.update(floor(lows["column"], lows["pd_min_v"]))
     return figures

@@ -12,9 +12,11 @@
 .csparam tstop={tstop}
 
 * Light on each row, and the overloaded row's light in the second column
+* A uniform light above zero puts every row of the second column at that level.
 .func light(row) {10p*pwr(10, 4*row/15)}
-.param overload=10u
+.param overload=10u uniform=0
 .csparam overload={overload}
+.csparam uniform={uniform}
 .csparam overload_row=8
 
 * Supply, bias currents and sampling loads
@@ -67,22 +69,22 @@ xphoto13 PD13 0 photodiode current={light(13)}
 xphoto14 PD14 0 photodiode current={light(14)}
 xphoto15 PD15 0 photodiode current={light(15)}
 
-xphotob0 BPD0 0 photodiode current={light(0)}
-xphotob1 BPD1 0 photodiode current={light(1)}
-xphotob2 BPD2 0 photodiode current={light(2)}
-xphotob3 BPD3 0 photodiode current={light(3)}
-xphotob4 BPD4 0 photodiode current={light(4)}
-xphotob5 BPD5 0 photodiode current={light(5)}
-xphotob6 BPD6 0 photodiode current={light(6)}
-xphotob7 BPD7 0 photodiode current={light(7)}
-xphotob8 BPD8 0 photodiode current={overload}
-xphotob9 BPD9 0 photodiode current={light(9)}
-xphotob10 BPD10 0 photodiode current={light(10)}
-xphotob11 BPD11 0 photodiode current={light(11)}
-xphotob12 BPD12 0 photodiode current={light(12)}
-xphotob13 BPD13 0 photodiode current={light(13)}
-xphotob14 BPD14 0 photodiode current={light(14)}
-xphotob15 BPD15 0 photodiode current={light(15)}
+xphotob0 BPD0 0 photodiode current={uniform > 0 ? uniform : light(0)}
+xphotob1 BPD1 0 photodiode current={uniform > 0 ? uniform : light(1)}
+xphotob2 BPD2 0 photodiode current={uniform > 0 ? uniform : light(2)}
+xphotob3 BPD3 0 photodiode current={uniform > 0 ? uniform : light(3)}
+xphotob4 BPD4 0 photodiode current={uniform > 0 ? uniform : light(4)}
+xphotob5 BPD5 0 photodiode current={uniform > 0 ? uniform : light(5)}
+xphotob6 BPD6 0 photodiode current={uniform > 0 ? uniform : light(6)}
+xphotob7 BPD7 0 photodiode current={uniform > 0 ? uniform : light(7)}
+xphotob8 BPD8 0 photodiode current={uniform > 0 ? uniform : overload}
+xphotob9 BPD9 0 photodiode current={uniform > 0 ? uniform : light(9)}
+xphotob10 BPD10 0 photodiode current={uniform > 0 ? uniform : light(10)}
+xphotob11 BPD11 0 photodiode current={uniform > 0 ? uniform : light(11)}
+xphotob12 BPD12 0 photodiode current={uniform > 0 ? uniform : light(12)}
+xphotob13 BPD13 0 photodiode current={uniform > 0 ? uniform : light(13)}
+xphotob14 BPD14 0 photodiode current={uniform > 0 ? uniform : light(14)}
+xphotob15 BPD15 0 photodiode current={uniform > 0 ? uniform : light(15)}
 
 * Row lines of both columns: calibrate every row in turn, then read in order
 xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 CLAMPB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tlen}
@@ -126,17 +128,21 @@ tran 1u $&tstop 0 2u
 rusage time
 
 * Sample each row of both columns 1.5 us after its select
-echo "row current_a out_v overload_out_v" > overload.dat
+echo "row current_a overload_current_a out_v overload_out_v" > overload.dat
 let row = 0
 while row < 16
   let tsample = tread + row*tlen + 1.5u
   meas tran vplain find v(OUT) at=$&tsample
   meas tran vover find v(OUTB) at=$&tsample
   let current = 10p * 10^(4*row/15)
+  let current_b = current
   if row = overload_row
-    let current = overload
+    let current_b = overload
   end
-  echo "$&row $&current $&vplain $&vover" >> overload.dat
+  if uniform > 0
+    let current_b = uniform
+  end
+  echo "$&row $&current $&current_b $&vplain $&vover" >> overload.dat
   let row = row + 1
 end
 
