@@ -10,10 +10,16 @@ from measure import MeasureError, main
 PAIRS = [
     ("SEL", "g"),
     ("SELB", "g"),
+    ("CALG", "g"),
+    ("CALD", "g"),
     ("CALS", "g"),
     ("CALSB", "g"),
+    ("CLAMPB", "g"),
     ("SEL", "pd"),
     ("SELB", "pd"),
+    ("CALG", "pd"),
+    ("CALD", "pd"),
+    ("CLAMPB", "pd"),
     ("COL", "g"),
     ("IREF", "g"),
 ]
@@ -95,19 +101,29 @@ def node_name(node, row):
 
 
 def coupling(path):
-    """Worst coupling of each limited pair over the pixels, in fF."""
+    """Worst coupling of each limited pair over the pixels, in fF.
+
+    A row line also passes the pixels of other rows, so each pixel is paired
+    with that kind of line of every row.
+    """
     capacitors, nets, rows = read_core(path)
     figures = {}
     for line, node in PAIRS:
-        worst = 0.0
-        for row in range(rows):
-            victim = node_name(node, row)
-            aggressor = line if line in SHARED else f"{line}{row}"
-            for net in (victim, aggressor):
-                if net not in nets:
-                    raise MeasureError(f"{path}: no net {net} in the core")
-            worst = max(worst, capacitors.get(frozenset((victim, aggressor)), 0.0))
-        figures[f"{line.lower()}_{node}_ff"] = worst * 1e15
+        aggressors = [line] if line in SHARED else [f"{line}{row}" for row in range(rows)]
+        victims = [node_name(node, row) for row in range(rows)]
+        for net in aggressors + victims:
+            if net not in nets:
+                raise MeasureError(f"{path}: no net {net} in the core")
+        worst, pair = 0.0, None
+        for victim in victims:
+            for aggressor in aggressors:
+                value = capacitors.get(frozenset((victim, aggressor)), 0.0)
+                if value > worst:
+                    worst, pair = value, (aggressor, victim)
+        name = f"{line.lower()}_{node}_ff"
+        if pair:
+            print(f"coupling: {name} from {pair[0]} to {pair[1]}", file=sys.stderr)
+        figures[name] = worst * 1e15
     return figures
 
 

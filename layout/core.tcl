@@ -15,6 +15,9 @@ array set size {
     MKS {1 0.15 1}
     MK  {16 1 4}
     MKC {8 0.5 2}
+    MC  {1 0.5 1}
+    MCP {0.42 0.35 1}
+    MCN {0.42 0.15 1}
 }
 
 # Column source devices, drawn as the pixel's keep-alive chain
@@ -28,7 +31,10 @@ set tile_height 25.0
 set rail_width 1.0
 set row_pitch 0.6
 set row_width 0.3
-set row_lines {CALG CALD CALS CALSB SELB SEL}
+set row_lines {CALG CALD CALS CALSB CLAMPB SELB SEL}
+
+# VDD strap on met4 over the right-hand rail
+set vdd_strap_width 3.0
 
 # Diffusion length of a source or drain column
 set sd 0.29
@@ -159,15 +165,17 @@ proc lrect {name layer x1 v1 x2 v2} {
     rect $layer $x1 [ly $name $v1] $x2 [ly $name $v2]
 }
 
-# Tap strip with its contacts, li and met1
-proc tap {kind x1 y1 x2 y2} {
+# Tap strip with its contacts and li, and met1 along it unless left off
+proc tap {kind x1 y1 x2 y2 {metal 1}} {
     if {$kind eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
     rect $diff $x1 $y1 $x2 $y2
     set cx [expr {($x1 + $x2) / 2.0}]
     rect $cont [expr {$cx - 0.085}] [expr {$y1 + 0.12}] [expr {$cx + 0.085}] [expr {$y2 - 0.12}]
     rect li [expr {$cx - 0.085}] [expr {$y1 + 0.04}] [expr {$cx + 0.085}] [expr {$y2 - 0.04}]
-    rect viali [expr {$cx - 0.085}] [expr {$y1 + 0.12}] [expr {$cx + 0.085}] [expr {$y2 - 0.12}]
-    rect m1 [expr {$cx - 0.115}] [expr {$y1 + 0.06}] [expr {$cx + 0.115}] [expr {$y2 - 0.06}]
+    if {$metal} {
+        rect viali [expr {$cx - 0.085}] [expr {$y1 + 0.12}] [expr {$cx + 0.085}] [expr {$y2 - 0.12}]
+        rect m1 [expr {$cx - 0.115}] [expr {$y1 + 0.06}] [expr {$cx + 0.115}] [expr {$y2 - 0.06}]
+    }
 }
 
 # Join every terminal of a dummy device to one rail
@@ -189,13 +197,38 @@ proc tie {name rail_x} {
 
 # Supply rails, substrate taps and the shared straps
 proc frame {height} {
-    global tile_width rail_width strap
+    global tile_width rail_width strap vdd_strap_width
     rect m1 0 0 $rail_width $height
     rect m1 [expr {$tile_width - $rail_width}] 0 $tile_width $height
     tap p 0.2 0.3 0.8 [expr {$height - 0.3}]
-    foreach name {COL IREF VREF VBK VBC} {
+    foreach name {COL IREF VREF VBK VBC VCL} {
         vwire m3 $strap($name) 0 $height 0.4
     }
+    rect m4 [expr {$tile_width - $vdd_strap_width}] 0 $tile_width $height
+}
+
+# Join the VDD rail to its met4 strap, four cuts on each via
+proc rail_stack {y} {
+    global tile_width rail_width
+    set x [expr {$tile_width - $rail_width / 2.0}]
+    foreach layer {m2 m3} {
+        rect $layer [expr {$x - 0.42}] [expr {$y - 0.42}] [expr {$x + 0.42}] [expr {$y + 0.42}]
+    }
+    foreach layer {via1 via2 via3} {
+        rect $layer [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
+    }
+}
+
+# Collector well at VDD: a strip from the cell's lower edge up beside ML, a
+# step under the switch row, a strip between SR and the log-node devices up
+# into the upper well, and the strip again from the upper well to the top edge,
+# where the next cell's strip begins.
+proc collector {well_top height} {
+    global collector
+    rect nwell $collector(x0) 0 $collector(x1) $collector(step_top)
+    rect nwell $collector(x0) $collector(step_bottom) $collector(upper_x1) $collector(step_top)
+    rect nwell $collector(upper_x0) $collector(step_bottom) $collector(upper_x1) $collector(upper_top)
+    rect nwell $collector(x0) $well_top $collector(x1) $height
 }
 
 # Keep-alive main device and cascode. The column source draws the same
@@ -246,18 +279,56 @@ set riser_x [expr {($dev(CG,x1) + $dev(ML,x0)) / 2.0}]
 mos SG n [expr {$riser_x - 0.145}] $y_switch $size(SG) high 0
 mos SI n [expr {$dev(SG,x1) + 0.3}] $y_switch $size(SI) high 0
 mos SR n [expr {$dev(SI,x1) + 0.3}] $y_switch $size(SR) high 0
-mos SP n [expr {$dev(SR,x1) + 0.3}] $y_switch $size(SP) high 0
+
+# Collector outline. The step clears the follower's well by the well spacing,
+# because that well sits at SF.
+set collector(x0) [expr {$dev(ML,x1) + 0.34}]
+set collector(x1) [expr {$collector(x0) + 0.84}]
+set collector(step_bottom) [expr {max($mf_top + 0.18 + 1.27, $dev(ML,y1) + 0.34)}]
+set collector(step_top) [expr {$collector(step_bottom) + 0.84}]
+set collector(upper_x0) [expr {$dev(SR,x1) + 0.34}]
+
+# Collector tap, and the clamp driver's p side in the same well
+set collector_tap_x [expr {$collector(upper_x0) + 0.18}]
+set mcp_x [expr {$collector_tap_x + 0.41 + 0.27}]
+mos MCP plvt $mcp_x $y_switch $size(MCP) high 0 [expr {$mcp_x + 0.145}]
+set collector(upper_x1) [expr {$dev(MCP,x1) + 0.18}]
+
+# Log-node devices on the far side of the collector
+mos SP n [expr {$collector(upper_x1) + 0.34}] $y_switch $size(SP) high 0
+mos MC n [expr {$dev(SP,x1) + 0.3}] $y_switch $size(MC) high 0
 
 # Follower in its own well, its gate under the log-node switch
-set mf_x [expr {max($dev(ML,x1) + 0.34 + 0.18, $dev(SR,c1) + 0.6)}]
+set mf_x [expr {max($dev(ML,x1) + 0.34 + 0.18, $dev(SR,c1) + 0.6, $collector(x1) + 1.27 + 0.18)}]
 mos MF plvt $mf_x $y_low $size(MF) high 1 $dev(SP,c1)
 set sf_tap_x [expr {$dev(MF,x1) + 0.3}]
 tap n $sf_tap_x $dev(MF,y0) [expr {$sf_tap_x + 0.6}] $dev(MF,y1)
 set sf_x [expr {$sf_tap_x + 0.3}]
 rect nwell [expr {$mf_x - 0.18}] [expr {$dev(MF,y0) - 0.18}] [expr {$sf_tap_x + 0.78}] [expr {$dev(MF,y1) + 0.18}]
 
+# Clamp pull-down, its VSS side over a drain column of the follower
+set mcn_offset [expr {[lindex $size(MCN) 1] + $sd + 0.145}]
+set mcn_x ""
+for {set i 1} {$i < $dev(MF,ncol)} {incr i 2} {
+    if {$dev(MF,c$i) - $mcn_offset >= $dev(MC,x1) + 0.3} {
+        set mcn_x [expr {$dev(MF,c$i) - $mcn_offset}]
+        set mcn_vss_x $dev(MF,c$i)
+        break
+    }
+}
+if {$mcn_x eq ""} {
+    error "no follower drain column right of MC for the clamp pull-down"
+}
+mos MCN n $mcn_x $y_switch $size(MCN) high 0 $mcn_vss_x
+
+# Substrate tap of the log-node devices, which the collector and the wells
+# around them cut off from the tap at the VSS rail
+set pocket_tap_x [expr {$dev(MCN,x1) + 0.27}]
+tap p $pocket_tap_x $y_switch [expr {$pocket_tap_x + 0.41}] [expr {$y_switch + 0.6}] 0
+
 # Upper half: select gate, supply switches and keep-alive pair
-set band_y [expr {max($dev(SR,gy), $dev(SP,gy), $dev(SI,gy), $dev(SG,gy)) + 0.55}]
+set band_y [expr {max($dev(SR,gy), $dev(SP,gy), $dev(SI,gy), $dev(SG,gy), $dev(MC,gy),
+    $dev(MCP,gy), $dev(MCN,gy)) + 0.55}]
 set index 0
 foreach line $row_lines {
     set row_y($line) [expr {$band_y + 0.15 + $index * $row_pitch}]
@@ -271,21 +342,37 @@ mos MKS p [expr {$dev(MSP,x1) + 0.7}] $y_high $size(MKS) low 0
 set sv_x [expr {$dev(SI,c0) - 0.145 - $sd - [lindex $size(SV) 1]}]
 mos SV p $sv_x $y_high $size(SV) low 0
 keepalive MK MKC [expr {$dev(SV,x1) + 1.3}] [expr {$y_high + 0.2}]
-
-# Stop if the devices no longer fit the outline
 set well_top [expr {$dev(MK,y1) + 0.3}]
-set mf_well_bottom [expr {$dev(MF,y0) - 0.18}]
-if {$well_top + 1.27 > $tile_height + $mf_well_bottom || $sf_tap_x + 0.78 > $tile_width - 0.6
-        || $dev(SR,c1) < $dev(ML,x1) + 0.3} {
-    error "pixel devices do not fit a $tile_width x $tile_height um tile"
-}
+set collector(upper_top) [expr {$y_high}]
 
-# Straps at the terminals that they feed
+# Straps at the terminals that they feed. VCL runs midway between VREF and VBK.
 set strap(COL) [expr {($dev(MSN,c1) + $dev(MSP,c0)) / 2.0}]
 set strap(IREF) $dev(SI,c1)
 set strap(VREF) [expr {$dev(SR,c0) + 0.55}]
 set strap(VBK) $dev(MK,gx)
 set strap(VBC) $dev(MKC,gx)
+set strap(VCL) [expr {($strap(VREF) + $strap(VBK)) / 2.0}]
+
+# Stop if the devices no longer fit the outline, and say by how much
+set rail_x [expr {$tile_width - $rail_width / 2.0}]
+set fits {}
+lappend fits "upper well to the next follower well" \
+    [expr {$tile_height + $dev(MF,y0) - 0.18 - $well_top - 1.27}]
+lappend fits "follower well to the VDD rail" [expr {$tile_width - 0.6 - $sf_tap_x - 0.78}]
+lappend fits "SR to ML" [expr {$dev(SR,c1) - $dev(ML,x1) - 0.3}]
+lappend fits "collector step to the switch row" [expr {$y_switch - 0.34 - $collector(step_top)}]
+lappend fits "substrate tap to the SF riser" [expr {$sf_x - 0.115 - 0.14 - $pocket_tap_x - 0.41}]
+lappend fits "keep-alive cascode output to the SF riser" [expr {$sf_x - 0.37 - $dev(MKC,out_x)}]
+lappend fits "keep-alive pair to the VDD rail tap" [expr {$rail_x - 0.3 - 0.27 - $dev(MKC,x1)}]
+set names [lsort -real [list $strap(COL) $strap(IREF) $strap(VREF) $strap(VCL) $strap(VBK) $strap(VBC)]]
+for {set i 1} {$i < [llength $names]} {incr i} {
+    lappend fits "met3 strap spacing" [expr {[lindex $names $i] - [lindex $names [expr {$i - 1}]] - 0.7}]
+}
+foreach {what margin} $fits {
+    if {$margin < -1e-6} {
+        error "pixel devices do not fit a $tile_width x $tile_height um tile: $what short by [format %.3f [expr {-$margin}]] um"
+    }
+}
 frame $tile_height
 
 # ---------------------------------------------------------------------------
@@ -307,7 +394,7 @@ hwire m1 [expr {$dev(SG,c1) - 0.115}] [expr {max($dev(ML,c1), $dev(SI,c0))}] $de
 vwire m1 $dev(SG,c1) $dev(ML,dbar) $y_switch 0.23
 vwire m1 $dev(SI,c0) $dev(ML,dbar) $y_high 0.23
 
-# MS: log load source to both source switches
+# MS: log load source to both source switches, under the clamp driver
 hwire li [expr {$dev(ML,x1) - 0.06}] [expr {$dev(SR,c1) + 0.085}] $dev(ML,sbar) 0.17
 mcon $dev(SR,c1) $dev(ML,sbar)
 vwire m1 $dev(SR,c1) $dev(ML,sbar) $y_switch 0.23
@@ -322,12 +409,42 @@ via1 $dev(MF,gx) $dev(MF,gy)
 set pd_y $dev(MF,gy)
 hwire m2 $dev(MF,gx) $tile_width $pd_y 0.26
 
-# IREF and VREF to their straps
+# PD: clamp source beside the log-node switch
+hwire m1 [expr {$dev(SP,c1) - 0.115}] [expr {$dev(MC,c0) + 0.115}] [expr {$y_switch + 0.115}] 0.23
+
+# CN: clamp driver drains to the clamp gate on li, above the log-node devices
+set cn_y $dev(MC,gy)
+foreach {name column} {MCP c1 MCN c0} {
+    rect li [expr {$dev($name,$column) - 0.085}] $y_switch [expr {$dev($name,$column) + 0.085}] [expr {$cn_y + 0.085}]
+}
+hwire li [expr {$dev(MCP,c1) - 0.085}] [expr {$dev(MCN,c0) + 0.085}] $cn_y 0.17
+
+# VSS: clamp pull-down source and substrate tap down to the follower's drain column
+vwire m1 $mcn_vss_x [expr {$dev(MF,y1) - 0.1}] [expr {$y_switch + 0.1}] 0.23
+hwire li $mcn_vss_x [expr {$pocket_tap_x + 0.205}] [expr {$y_switch + $dev(MCN,w) / 2.0}] 0.17
+
+# VDD: collector tap and clamp drain to the rail on met2, under the row lines
+set vdd_low_y [expr {$band_y - 0.6}]
+set collector_tap_cx [expr {$collector_tap_x + 0.205}]
+tap n $collector_tap_x [expr {$collector(step_bottom) + 0.25}] [expr {$collector_tap_x + 0.41}] \
+    [expr {$vdd_low_y + 0.3}] 0
+mcon $collector_tap_cx $vdd_low_y
+via1 $collector_tap_cx $vdd_low_y
+vwire m1 $dev(MC,c1) $y_switch [expr {$vdd_low_y + 0.16}] 0.23
+via1 $dev(MC,c1) $vdd_low_y
+hwire m2 $collector_tap_cx $rail_x $vdd_low_y 0.26
+rail_stack $vdd_low_y
+
+# IREF, VREF and VCL to their straps
 stack $strap(IREF) [expr {$y_switch + $dev(SI,w) / 2.0}]
 set vref_y [expr {$y_switch + $dev(SR,w) / 2.0}]
 via1 $dev(SR,c0) $vref_y
 hwire m2 $dev(SR,c0) $strap(VREF) $vref_y 0.26
 via2 $strap(VREF) $vref_y
+set vcl_y [expr {$y_switch + $dev(MCP,w) / 2.0}]
+via1 $dev(MCP,c0) $vcl_y
+hwire m2 $strap(VCL) $dev(MCP,c0) $vcl_y 0.26
+via2 $strap(VCL) $vcl_y
 
 # Follower drain to VSS on met2 below the gate line
 set vss_y 0.45
@@ -354,7 +471,8 @@ rect li [expr {$sf_x - 0.085}] [expr {$dev(MF,sbar) - 0.085}] [expr {$sf_x + 0.0
 foreach line $row_lines {
     hwire m2 0 $tile_width $row_y($line) $row_width
 }
-foreach {name line} {SG CALG SI CALD SR CALS SP CALSB MSN SEL MSP SELB MKS SEL SV CALD} {
+foreach {name line} {SG CALG SI CALD SR CALS SP CALSB MCP CLAMPB MCN CLAMPB
+        MSN SEL MSP SELB MKS SEL SV CALD} {
     mcon $dev($name,gx) $dev($name,gy)
     vwire m1 $dev($name,gx) $dev($name,gy) $row_y($line) 0.23
     via1 $dev($name,gx) $row_y($line)
@@ -386,9 +504,8 @@ set vdd_tap_x [expr {$dev(MK,x0) - 1.0}]
 tap n [expr {$vdd_tap_x - 0.225}] [expr {$vdd_y + 0.45}] [expr {$vdd_tap_x + 0.225}] $dev(MK,y1)
 vwire m1 $vdd_tap_x [expr {$vdd_y - 0.16}] [expr {$vdd_y + 0.6}] 0.23
 via1 $vdd_tap_x $vdd_y
-set rail_x [expr {$tile_width - $rail_width / 2.0}]
-via1 $rail_x $vdd_y
 hwire m2 $dev(MKS,c0) $rail_x $vdd_y 0.26
+rail_stack $vdd_y
 tap n [expr {$rail_x - 0.3}] [expr {$y_high - 0.1}] [expr {$rail_x + 0.3}] $dev(MK,y1)
 
 # SF: select devices, cascode output and the riser from the follower
@@ -404,8 +521,9 @@ via1 $sf_x $sf_y
 hwire m1 $dev(MKC,out_x) $sf_x $sf_y 0.32
 hwire m2 $dev(MSN,c0) $sf_x $sf_y 0.26
 
-# VDD well
+# VDD wells: the upper well and the collector
 rect nwell $well_x [expr {$y_high - 0.3}] $tile_width $well_top
+collector $well_top $tile_height
 
 property FIXED_BBOX "0 0 [expr {round($tile_width * 100)}] [expr {round($tile_height * 100)}]"
 save pixel
@@ -418,8 +536,10 @@ set pixel_mk_x $dev(MK,x0)
 set pixel_mks_x $dev(MKS,x0)
 set pixel_y_high $y_high
 set pixel_well_x $well_x
+set pixel_well_top $well_top
+set pixel_vdd_y $vdd_y
 set vss_x [expr {$rail_width / 2.0}]
-set vdd_x [expr {$tile_width - $rail_width / 2.0}]
+set vdd_x $rail_x
 
 load core_dummy -silent
 frame $tile_height
@@ -432,7 +552,9 @@ mos DMKC p [expr {$dev(DMK,x1) + 0.3}] [expr {$pixel_y_high + 0.2}] $size(MKC) h
 tie DMK $vdd_x
 tie DMKC $vdd_x
 tap n [expr {$vdd_x - 0.3}] [expr {$pixel_y_high - 0.1}] [expr {$vdd_x + 0.3}] $dev(DMK,y1)
-rect nwell $pixel_well_x [expr {$pixel_y_high - 0.3}] $tile_width [expr {$dev(DMK,y1) + 0.3}]
+rail_stack $pixel_vdd_y
+rect nwell $pixel_well_x [expr {$pixel_y_high - 0.3}] $tile_width $pixel_well_top
+collector $pixel_well_top $tile_height
 property FIXED_BBOX "0 0 [expr {round($tile_width * 100)}] [expr {round($tile_height * 100)}]"
 save core_dummy
 
@@ -466,8 +588,8 @@ set vdd_tap_x [expr {$dev(PM,x0) - 1.0}]
 tap n [expr {$vdd_tap_x - 0.225}] [expr {$vdd_y + 0.45}] [expr {$vdd_tap_x + 0.225}] $dev(PM,y1)
 vwire m1 $vdd_tap_x [expr {$vdd_y - 0.16}] [expr {$vdd_y + 0.6}] 0.23
 via1 $vdd_tap_x $vdd_y
-via1 $vdd_x $vdd_y
 hwire m2 $dev(PS,c0) $vdd_x $vdd_y 0.26
+rail_stack $vdd_y
 tap n [expr {$vdd_x - 0.3}] [expr {$y_source - 0.1}] [expr {$vdd_x + 0.3}] $dev(PM,y1)
 
 # COL: cascode output to its strap
@@ -477,7 +599,10 @@ via1 $dev(PC,out_x) $col_y
 hwire m2 $strap(COL) $dev(PC,out_x) $col_y 0.26
 via2 $strap(COL) $col_y
 
-rect nwell $pixel_well_x [expr {$y_source - 0.3}] $tile_width [expr {$dev(PM,y1) + 0.3}]
+# Well, with the collector strip up to the dummy above
+set source_well_top [expr {$dev(PM,y1) + 0.3}]
+rect nwell $pixel_well_x [expr {$y_source - 0.3}] $tile_width $source_well_top
+rect nwell $collector(x0) $source_well_top $collector(x1) $source_height
 property FIXED_BBOX "0 0 [expr {round($tile_width * 100)}] [expr {round($source_height * 100)}]"
 save column_source
 
@@ -509,14 +634,14 @@ proc pin {name layer x1 y1 x2 y2} {
 set port_index 0
 pin VDD m1 [expr {$tile_width - $rail_width}] 0 $tile_width 0.5
 pin VSS m1 0 0 $rail_width 0.5
-foreach name {COL IREF VREF VBK VBC} {
+foreach name {COL IREF VREF VBK VBC VCL} {
     pin $name m3 [expr {$strap($name) - 0.2}] 0 [expr {$strap($name) + 0.2}] 0.7
 }
 for {set row 0} {$row < 16} {incr row} {
     set y [expr {$source_height + ($row + 1) * $tile_height + $pd_y}]
     pin PD$row m2 [expr {$tile_width - 0.3}] [expr {$y - 0.13}] $tile_width [expr {$y + 0.13}]
 }
-foreach line {SEL SELB CALG CALD CALS CALSB} {
+foreach line {SEL SELB CALG CALD CALS CALSB CLAMPB} {
     for {set row 0} {$row < 16} {incr row} {
         set y [expr {$source_height + ($row + 1) * $tile_height + $row_y($line)}]
         pin $line$row m2 0 [expr {$y - $row_width / 2.0}] 0.3 [expr {$y + $row_width / 2.0}]
