@@ -298,8 +298,13 @@ set collector(upper_x1) [expr {$dev(MCP,x1) + 0.18}]
 mos SP n [expr {$collector(upper_x1) + 0.34}] $y_switch $size(SP) high 0
 mos MC n [expr {$dev(SP,x1) + 0.3}] $y_switch $size(MC) high 0
 
-# Follower in its own well, its gate under the log-node switch
-set mf_x [expr {max($dev(ML,x1) + 0.34 + 0.18, $dev(SR,c1) + 0.6, $collector(x1) + 1.27 + 0.18)}]
+# Follower in its own well, its gate under the log-node switch. It sits
+# against the VDD rail, with its SF riser 0.87 um from the rail's centre to
+# clear the rail stack.
+lassign $size(MF) mf_total mf_l mf_nf
+set mf_length [expr {$mf_nf * $mf_l + ($mf_nf + 1) * $sd}]
+set mf_x [expr {$tile_width - $rail_width / 2.0 - 0.87 - 0.6 - $mf_length}]
+set mf_x_least [expr {max($dev(ML,x1) + 0.34 + 0.18, $dev(SR,c1) + 0.6, $collector(x1) + 1.27 + 0.18)}]
 mos MF plvt $mf_x $y_low $size(MF) high 1 $dev(SP,c1)
 set sf_tap_x [expr {$dev(MF,x1) + 0.3}]
 tap n $sf_tap_x $dev(MF,y0) [expr {$sf_tap_x + 0.6}] $dev(MF,y1)
@@ -358,7 +363,7 @@ set rail_x [expr {$tile_width - $rail_width / 2.0}]
 set fits {}
 lappend fits "upper well to the next follower well" \
     [expr {$tile_height + $dev(MF,y0) - 0.18 - $well_top - 1.27}]
-lappend fits "follower well to the VDD rail" [expr {$tile_width - 0.6 - $sf_tap_x - 0.78}]
+lappend fits "follower well to the collector" [expr {$mf_x - $mf_x_least}]
 lappend fits "SR to ML" [expr {$dev(SR,c1) - $dev(ML,x1) - 0.3}]
 lappend fits "collector step to the switch row" [expr {$y_switch - 0.34 - $collector(step_top)}]
 lappend fits "substrate tap to the SF riser" [expr {$sf_x - 0.115 - 0.14 - $pocket_tap_x - 0.41}]
@@ -368,10 +373,14 @@ set names [lsort -real [list $strap(COL) $strap(IREF) $strap(VREF) $strap(VCL) $
 for {set i 1} {$i < [llength $names]} {incr i} {
     lappend fits "met3 strap spacing" [expr {[lindex $names $i] - [lindex $names [expr {$i - 1}]] - 0.7}]
 }
+set short {}
 foreach {what margin} $fits {
     if {$margin < -1e-6} {
-        error "pixel devices do not fit a $tile_width x $tile_height um tile: $what short by [format %.3f [expr {-$margin}]] um"
+        lappend short "$what short by [format %.3f [expr {-$margin}]] um"
     }
+}
+if {[llength $short]} {
+    error "pixel devices do not fit a $tile_width x $tile_height um tile: [join $short {; }]"
 }
 frame $tile_height
 
