@@ -7,7 +7,7 @@ SIGNOFF_CONFIG := signoff/ditcal.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists transfer test pytest signoff review crossings crossings-doc clean layout core-signoff image \
+.PHONY: all netlists transfer test pytest signoff review crossings crossings-doc clean layout core-signoff image vdd-drop \
   plots logic schedule
 
 PYTHON ?= python3
@@ -28,11 +28,15 @@ build/core.gds: layout/core.tcl | build
 	@grep -q 'Generating output for cell core$$' build/magic/core.log || (cat build/magic/core.log && false)
 	cp build/magic/core.gds $@
 
-# Picture of the lower end of the core for the documents
-image: doc/img/core.png
+# Pictures of the whole core and of one pixel tile for the documents
+image: doc/img/core.png doc/img/tile.png
 
-doc/img/core.png: build/core.gds tools/core_image.py
-	$(PYTHON_EXE) tools/core_image.py build/core.gds $@
+doc/img/core.png doc/img/tile.png &: build/core.gds tools/core_image.py
+	$(PYTHON_EXE) tools/core_image.py build/core.gds doc/img/core.png doc/img/tile.png
+
+# VDD drop from pixel 0 to pixel 15 along the drawn rail and strap
+vdd-drop: build/core.gds
+	$(PYTHON_EXE) tools/vdd_drop.py build/core.gds
 
 # Sign off the drawn core: DRC, LVS, extraction and its benches
 core-signoff: layout netlists

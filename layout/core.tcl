@@ -301,8 +301,7 @@ mos MC n [expr {$dev(SP,x1) + 0.3}] $y_switch $size(MC) high 0
 # Follower in its own well, its gate under the log-node switch. It sits
 # against the VDD rail, with its SF riser 0.87 um from the rail's centre to
 # clear the rail stack.
-lassign $size(MF) mf_total mf_l mf_nf
-set mf_length [expr {$mf_nf * $mf_l + ($mf_nf + 1) * $sd}]
+set mf_length [expr {[lindex $size(MF) 2] * [lindex $size(MF) 1] + ([lindex $size(MF) 2] + 1) * $sd}]
 set mf_x [expr {$tile_width - $rail_width / 2.0 - 0.87 - 0.6 - $mf_length}]
 set mf_x_least [expr {max($dev(ML,x1) + 0.34 + 0.18, $dev(SR,c1) + 0.6, $collector(x1) + 1.27 + 0.18)}]
 mos MF plvt $mf_x $y_low $size(MF) high 1 $dev(SP,c1)
@@ -348,7 +347,7 @@ set sv_x [expr {$dev(SI,c0) - 0.145 - $sd - [lindex $size(SV) 1]}]
 mos SV p $sv_x $y_high $size(SV) low 0
 keepalive MK MKC [expr {$dev(SV,x1) + 1.3}] [expr {$y_high + 0.2}]
 set well_top [expr {$dev(MK,y1) + 0.3}]
-set collector(upper_top) [expr {$y_high}]
+set collector(upper_top) $y_high
 
 # Straps at the terminals that they feed. VCL runs midway between VREF and VBK.
 set strap(COL) [expr {($dev(MSN,c1) + $dev(MSP,c0)) / 2.0}]

@@ -249,7 +249,7 @@ def caption_file(notes):
         lines.append(f"| {name} | {contents} | {note['corner']} | `{note['command']}` | {note['netlists']} | {note['date']} |")
     lines += [
         "",
-        "The spread histogram takes each pixel's offset from the mean of the sixteen pixels of its own mismatch sample at that level, and its sigma is pooled over the four samples. The step plot shows only the simulator's own time points, which the settling bench writes to step.dat. core.png is drawn by tools/core_image.py from build/core.gds (`make image`), and transfer_tt.png by tools/transfer.py, outside this script.",
+        "The spread histogram takes each pixel's offset from the mean of the sixteen pixels of its own mismatch sample at that level, and its sigma is pooled over the four samples. The step plot shows only the simulator's own time points, which the settling bench writes to step.dat. core.png and tile.png are drawn by tools/core_image.py from build/core.gds (`make image`), and transfer_tt.png by tools/transfer.py, outside this script.",
         "",
     ]
     return "\n".join(lines)

@@ -63,6 +63,8 @@ You need the tools of the `chip` machine: ngspice 45, xschem, Magic, Icarus Veri
 | `make` | netlists the leaf cells, runs the column at typical (conformity bench) and prints its transfer at the 16 light levels |
 | `make test` | runs the script tests (pytest), the sequencer's rules test in Icarus, `signoff run signoff/ditcal.toml` and then `signoff run signoff/core.toml`, and fails if either configuration fails. This is the test command of CI |
 | `make core-signoff` | draws the core in Magic and runs `signoff run signoff/core.toml` alone (DRC, LVS, extraction, droop, coupling and the layout fault) |
+| `make image` | draws the whole core and one pixel tile from build/core.gds into doc/img/core.png and doc/img/tile.png |
+| `make vdd-drop` | prints the VDD drop from pixel 0 to pixel 15 along the drawn rail and met4 strap, with the kit's typical and high sheet resistance |
 | `make sequencer-test` | runs the sequencer's rules test alone, at two slot spacings, after checking that a spacing at or under 685 does not elaborate |
 | `make logic` | runs the sequencer's bench around the column model and its reset test in Icarus (about 35 s) |
 | `make schedule` | runs the sequencer with the model at slot spacings from 768 to 4096, outside CI, and writes doc/schedule.md |
@@ -107,7 +109,8 @@ CI (`.ci/run`) installs the Python packages, checks that the tools are there, pr
 | tools/crossings.py, tools/crossings.toml | the crossing runs and the configuration that adds the passive crossings as corners |
 | signoff/ditcal.toml | the column's configuration, which includes the locked limits |
 | signoff/core.toml | the drawn core's configuration (DRC, LVS, extraction, droop, coupling, layout fault) |
-| tools/transfer.py, tools/core_image.py | the transfer table and plot, and the picture of the core |
+| tools/transfer.py, tools/core_image.py | the transfer table and plot, and the pictures of the core and a tile |
+| tools/vdd_drop.py | the VDD drop along the drawn core, from its geometry and the kit's sheet resistances |
 | tools/plots.py | the runs behind the datasheet's plots, the plots in doc/img and their captions in doc/img/README.md |
 | doc/crossings.md | the crossing runs, written by tools/crossings.py |
 | signoff/pending | rows and parts not met or not built yet |

@@ -116,13 +116,19 @@ Column rows from `signoff run signoff/ditcal.toml` on 2026-12-23 (PASS).
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Margin | From |
 |---|---|---|---|---|---|---|---|
 | droop | 0.23 | 0.23 | 0.23 | at most 3 | mV | 2.77 (92%) | extracted core |
-| sel_to_g | 0.0018 | 0.0018 | 0.0018 | at most 0.05 | fF | 0.048 (96%) | extracted core |
-| selb_to_g | 0.0014 | 0.0014 | 0.0014 | at most 0.05 | fF | 0.049 (97%) | extracted core |
+| sel_to_g | 0.0048 | 0.0048 | 0.0048 | at most 0.05 | fF | 0.045 (90%) | extracted core |
+| selb_to_g | 0.0037 | 0.0037 | 0.0037 | at most 0.05 | fF | 0.046 (92%) | extracted core |
+| calg_to_g | 0.02 | 0.02 | 0.02 | at most 0.05 | fF | 0.03 (60%) | extracted core |
+| cald_to_g | 0.0042 | 0.0042 | 0.0042 | at most 0.05 | fF | 0.046 (92%) | extracted core |
 | cals_to_g | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
 | calsb_to_g | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
+| clampb_to_g | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
 | sel_to_pd | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
 | selb_to_pd | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
-| col_to_g | 0.012 | 0.012 | 0.012 | at most 0.05 | fF | 0.038 (77%) | extracted core |
+| calg_to_pd | 0.0019 | 0.0019 | 0.0019 | at most 0.05 | fF | 0.048 (96%) | extracted core |
+| cald_to_pd | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
+| clampb_to_pd | 0.0087 | 0.0087 | 0.0087 | at most 0.05 | fF | 0.041 (83%) | extracted core |
+| col_to_g | 0.014 | 0.014 | 0.014 | at most 0.05 | fF | 0.036 (72%) | extracted core |
 | iref_to_g | 0.0015 | 0.0015 | 0.0015 | at most 0.05 | fF | 0.048 (97%) | extracted core |
 
 Core rows from `signoff run signoff/core.toml` on 2026-12-23 (PASS).
@@ -266,9 +272,39 @@ OUT for row-to-row steps from 10 pA to 100 nA and back at tt, with the samples a
 
 Buffer loop gain and phase in unity gain into 2 pF at the three corners.
 
-![Lower end of the core](img/core.png)
+## Layout
 
-The column source, the lower dummy and the first pixel tiles of the drawn core. Each tile is 20 um by 25 um.
+layout/core.tcl draws the core in Magic (`make layout` writes build/core.gds). From the bottom, the core holds the column source (7 um high), a dummy tile, the sixteen pixel tiles and a second dummy tile, each 20 um wide, so the core is 20 um by 457 um. A pixel tile is 20 um by 25 um. Every tile is the same cell, and the dummy tiles repeat the pixel's wells and its edge devices (CG, ML, MK and MKC) with every terminal on a supply rail.
+
+| Part of the tile | Contents |
+|---|---|
+| Lower left | CG and ML, gates facing down, under a VSS plate on met2 |
+| Lower right | MF in its own well, tied to SF |
+| Switch row | SG, SI and SR, then the collector well holding MCP, then SP, MC and MCN with their own p-tap |
+| Row band | CALG, CALD, CALS, CALSB, CLAMPB, SELB and SEL on met2, at a pitch of 0.6 um |
+| Upper half | MSN, then MSP, MKS, SV, MK and MKC in the VDD well |
+| Vertical straps | COL, IREF, VREF, VCL, VBK and VBC on met3, VSS and VDD on 1 um met1 rails, and VDD on a 3 um met4 strap |
+
+No row line crosses G or PD, and COL runs on met3 above the row lines. SEL and SELB are the top two lines of the band, under the select gate, with their risers either side of its COL strap. MK and MKC are drawn by the same procedure, and at the same place, as the column source's PM and PC.
+
+An n-well collector at VDD lies between the log node's diffusions (SP's drain and MC's source, 0.29 um2) and the diffusions of G, D and IREF (SG, SI, SV and ML's drain), so that carriers generated on the log node's side are collected before they reach the stored gate. It rises beside ML from the tile's lower edge, steps under the switch row, rises between SR and SP into the upper VDD well, and carries on from that well to the tile's upper edge, so it is one well from the column source to the upper dummy. Its n+ tap meets VDD on the lower VDD line of met2. Because the wells close around SP, MC and MCN, these have a p-tap of their own.
+
+The met4 strap keeps pixel 15 within 0.2 mV of pixel 0 on VDD. tools/vdd_drop.py (`make vdd-drop`) reads the rail, the strap and their stacks from build/core.gds, takes the sheet and cut resistances from the kit's Magic tech file, and solves the ladder with 2 uA drawn by each pixel's keep-alive unit. The figures below are from the drawn layout of 2026-12-23, not from the extraction, which holds capacitance only.
+
+| VDD, pixel 15 against pixel 0 | Typical resistance (mV) | High resistance (mV) |
+|---|---|---|
+| Keep-alive units | 0.087 | 0.115 |
+| Keep-alive units and all sixteen clamps at 10 uA, from reset to the first slots | 0.51 | 0.67 |
+
+The array at the top of layout/core.tcl sets the size of every device, and the column source's PM and PC take MK's and MKC's sizes from it. Where the devices no longer fit the tile, the script stops and names each shortfall. A keep-alive unit of W 4 L 2 in four fingers (MK) with a cascode of W 4 L 1 in two (MKC) is 4.05 um too long for the 20 um tile. With tile_width set to 24.1 um as well, that core passes DRC in KLayout and Magic.
+
+![The drawn core](img/core.png)
+
+The whole core on its side, with the column source at the left and the upper dummy at the right.
+
+![One pixel tile](img/tile.png)
+
+Pixel 0, with the row band across the middle, CG and ML at the lower left, and MF at the lower right.
 
 ## Noise (estimate)
 

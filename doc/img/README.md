@@ -9,4 +9,4 @@ tools/plots.py generates this file and the four plots that it lists (`make plots
 | step.png | Column output for the steps from 10 pA to 100 nA and back (settling bench, rows 1 and 2) | tt | `signoff sim signoff/ditcal.toml settling --corner tt` | buffer and bias from the schematic, core from its Magic extraction with capacitance | 2026-12-23 |
 | loop_gain.png | Buffer loop gain and phase in unity gain into 2 pF (buffer_ac bench) | tt, ss_cold, ff_hot | `signoff sim signoff/ditcal.toml buffer_ac --corner tt,ss_cold,ff_hot` | buffer from the schematic | 2026-12-23 |
 
-The spread histogram takes each pixel's offset from the mean of the sixteen pixels of its own mismatch sample at that level, and its sigma is pooled over the four samples. The step plot shows only the simulator's own time points, which the settling bench writes to step.dat. core.png is drawn by tools/core_image.py from build/core.gds (`make image`), and transfer_tt.png by tools/transfer.py, outside this script.
+The spread histogram takes each pixel's offset from the mean of the sixteen pixels of its own mismatch sample at that level, and its sigma is pooled over the four samples. The step plot shows only the simulator's own time points, which the settling bench writes to step.dat. core.png and tile.png are drawn by tools/core_image.py from build/core.gds (`make image`), and transfer_tt.png by tools/transfer.py, outside this script.
