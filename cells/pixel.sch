@@ -26,10 +26,10 @@ C {devices/lab_pin.sym} 420 -430 0 1 {name=l9 lab=D}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l10 lab=CALG}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l11 lab=G}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l12 lab=VSS}
-T {Drain to VDD in hold. W 2 carries an overloaded
-pixel's 10 uA at ss_cold, and L 1 keeps its
-leakage out of the 1 nA when hot} 540 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=SV L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Drain to VDD in hold. W 0.55 L 0.5 carries an
+overloaded pixel's 10 uA at ss_cold and still leaks
+under 1 pA into the 1 nA when hot} 540 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=SV L=0.5 W=0.55 nf=1 mult=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l14 lab=CALD}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l15 lab=D}
