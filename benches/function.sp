@@ -4,9 +4,9 @@
 .include $ROOT/cells/column.spice
 
 * Timing, in sequencer cycles after reset
-* The run ends just after the dark row's read at the end of its guard (cycle 53936).
+* The run ends just after the dark row's read at the end of its guard (cycle 57936).
 .param tcyc=100n tedge=0.2n rdrv=1.5k tramp=10u treset=15u lead=950n
-.param cycles=53990
+.param cycles=57990
 .param tstop={treset + cycles*tcyc}
 .csparam tstop={tstop}
 .csparam tmax={tcyc/2+lead}
@@ -47,6 +47,7 @@ xcolumn VDD 0 IBIAS OUT
 + CALD0 CALD1 CALD2 CALD3 CALD4 CALD5 CALD6 CALD7 CALD8 CALD9 CALD10 CALD11 CALD12 CALD13 CALD14 CALD15
 + CALS0 CALS1 CALS2 CALS3 CALS4 CALS5 CALS6 CALS7 CALS8 CALS9 CALS10 CALS11 CALS12 CALS13 CALS14 CALS15
 + CALSB0 CALSB1 CALSB2 CALSB3 CALSB4 CALSB5 CALSB6 CALSB7 CALSB8 CALSB9 CALSB10 CALSB11 CALSB12 CALSB13 CALSB14 CALSB15
++ CLAMPB0 CLAMPB1 CLAMPB2 CLAMPB3 CLAMPB4 CLAMPB5 CLAMPB6 CLAMPB7 CLAMPB8 CLAMPB9 CLAMPB10 CLAMPB11 CLAMPB12 CLAMPB13 CLAMPB14 CLAMPB15
 + column
 
 .options reltol=1e-4
@@ -85,6 +86,7 @@ asequencer [drstn]
 + dcald15 dcald14 dcald13 dcald12 dcald11 dcald10 dcald9 dcald8 dcald7 dcald6 dcald5 dcald4 dcald3 dcald2 dcald1 dcald0
 + dcals15 dcals14 dcals13 dcals12 dcals11 dcals10 dcals9 dcals8 dcals7 dcals6 dcals5 dcals4 dcals3 dcals2 dcals1 dcals0
 + dcalsb15 dcalsb14 dcalsb13 dcalsb12 dcalsb11 dcalsb10 dcalsb9 dcalsb8 dcalsb7 dcalsb6 dcalsb5 dcalsb4 dcalsb3 dcalsb2 dcalsb1 dcalsb0
++ dclampb15 dclampb14 dclampb13 dclampb12 dclampb11 dclampb10 dclampb9 dclampb8 dclampb7 dclampb6 dclampb5 dclampb4 dclampb3 dclampb2 dclampb1 dclampb0
 + dstrobe dsrow3 dsrow2 dsrow1 dsrow0] sequencer
 
 * Outputs leave half a cycle after the clock edge, plus the lead. d_cosim
@@ -106,13 +108,15 @@ adrive
 + dcalg0 dcalg1 dcalg2 dcalg3 dcalg4 dcalg5 dcalg6 dcalg7 dcalg8 dcalg9 dcalg10 dcalg11 dcalg12 dcalg13 dcalg14 dcalg15
 + dcald0 dcald1 dcald2 dcald3 dcald4 dcald5 dcald6 dcald7 dcald8 dcald9 dcald10 dcald11 dcald12 dcald13 dcald14 dcald15
 + dcals0 dcals1 dcals2 dcals3 dcals4 dcals5 dcals6 dcals7 dcals8 dcals9 dcals10 dcals11 dcals12 dcals13 dcals14 dcals15
-+ dcalsb0 dcalsb1 dcalsb2 dcalsb3 dcalsb4 dcalsb5 dcalsb6 dcalsb7 dcalsb8 dcalsb9 dcalsb10 dcalsb11 dcalsb12 dcalsb13 dcalsb14 dcalsb15]
++ dcalsb0 dcalsb1 dcalsb2 dcalsb3 dcalsb4 dcalsb5 dcalsb6 dcalsb7 dcalsb8 dcalsb9 dcalsb10 dcalsb11 dcalsb12 dcalsb13 dcalsb14 dcalsb15
++ dclampb0 dclampb1 dclampb2 dclampb3 dclampb4 dclampb5 dclampb6 dclampb7 dclampb8 dclampb9 dclampb10 dclampb11 dclampb12 dclampb13 dclampb14 dclampb15]
 + [lsel0 lsel1 lsel2 lsel3 lsel4 lsel5 lsel6 lsel7 lsel8 lsel9 lsel10 lsel11 lsel12 lsel13 lsel14 lsel15
 + lselb0 lselb1 lselb2 lselb3 lselb4 lselb5 lselb6 lselb7 lselb8 lselb9 lselb10 lselb11 lselb12 lselb13 lselb14 lselb15
 + lcalg0 lcalg1 lcalg2 lcalg3 lcalg4 lcalg5 lcalg6 lcalg7 lcalg8 lcalg9 lcalg10 lcalg11 lcalg12 lcalg13 lcalg14 lcalg15
 + lcald0 lcald1 lcald2 lcald3 lcald4 lcald5 lcald6 lcald7 lcald8 lcald9 lcald10 lcald11 lcald12 lcald13 lcald14 lcald15
 + lcals0 lcals1 lcals2 lcals3 lcals4 lcals5 lcals6 lcals7 lcals8 lcals9 lcals10 lcals11 lcals12 lcals13 lcals14 lcals15
-+ lcalsb0 lcalsb1 lcalsb2 lcalsb3 lcalsb4 lcalsb5 lcalsb6 lcalsb7 lcalsb8 lcalsb9 lcalsb10 lcalsb11 lcalsb12 lcalsb13 lcalsb14 lcalsb15] cell
++ lcalsb0 lcalsb1 lcalsb2 lcalsb3 lcalsb4 lcalsb5 lcalsb6 lcalsb7 lcalsb8 lcalsb9 lcalsb10 lcalsb11 lcalsb12 lcalsb13 lcalsb14 lcalsb15
++ lclampb0 lclampb1 lclampb2 lclampb3 lclampb4 lclampb5 lclampb6 lclampb7 lclampb8 lclampb9 lclampb10 lclampb11 lclampb12 lclampb13 lclampb14 lclampb15] cell
 
 xsel0 lsel0 SEL0 VDD rowdriver
 xsel1 lsel1 SEL1 VDD rowdriver
@@ -210,6 +214,22 @@ xcalsb12 lcalsb12 CALSB12 VDD rowdriver
 xcalsb13 lcalsb13 CALSB13 VDD rowdriver
 xcalsb14 lcalsb14 CALSB14 VDD rowdriver
 xcalsb15 lcalsb15 CALSB15 VDD rowdriver
+xclampb0 lclampb0 CLAMPB0 VDD rowdriver
+xclampb1 lclampb1 CLAMPB1 VDD rowdriver
+xclampb2 lclampb2 CLAMPB2 VDD rowdriver
+xclampb3 lclampb3 CLAMPB3 VDD rowdriver
+xclampb4 lclampb4 CLAMPB4 VDD rowdriver
+xclampb5 lclampb5 CLAMPB5 VDD rowdriver
+xclampb6 lclampb6 CLAMPB6 VDD rowdriver
+xclampb7 lclampb7 CLAMPB7 VDD rowdriver
+xclampb8 lclampb8 CLAMPB8 VDD rowdriver
+xclampb9 lclampb9 CLAMPB9 VDD rowdriver
+xclampb10 lclampb10 CLAMPB10 VDD rowdriver
+xclampb11 lclampb11 CLAMPB11 VDD rowdriver
+xclampb12 lclampb12 CLAMPB12 VDD rowdriver
+xclampb13 lclampb13 CLAMPB13 VDD rowdriver
+xclampb14 lclampb14 CLAMPB14 VDD rowdriver
+xclampb15 lclampb15 CLAMPB15 VDD rowdriver
 
 * Sample strobe and row for the measurement
 astrobe [dstrobe dsrow3 dsrow2 dsrow1 dsrow0] [strobe srow3 srow2 srow1 srow0] cell

@@ -8,7 +8,13 @@ module sequencer #(
     // A dark log node recovers from its slot with a time constant of about
     // 450 us, so the guard is 5120 cycles to leave under 2 mV at 10 pA.
     parameter int GUARD_CYCLES = 5120,
-    parameter int SETTLE_CYCLES = 20000
+    parameter int SETTLE_CYCLES = 20000,
+    // The 1 nA reference charges the IREF line slowly, and a slot that finds it
+    // low stores a low gate. With 200 fF on IREF and VREF, the most that the
+    // datasheet allows, a slot is good from 350 us after power-up (startup
+    // bench, tt and ss_cold). The wait puts the first slot at 415 us, which
+    // leaves room for a source 15% weak.
+    parameter int STARTUP_CYCLES = 4000
 ) (
     input  logic                    clk,
     input  logic                    rst_n,
@@ -26,6 +32,7 @@ module sequencer #(
     output logic [ROWS-1:0]         cald,
     output logic [ROWS-1:0]         cals,
     output logic [ROWS-1:0]         calsb,
+    output logic [ROWS-1:0]         clampb,
     output logic                    sample,
     output logic [$clog2(ROWS)-1:0] sample_row
 );
@@ -53,6 +60,7 @@ module sequencer #(
     localparam int SLOT_BITS = $clog2(SLOT_COUNT);
     localparam int GUARD_BITS = $clog2(GUARD_CYCLES + 1);
     localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 2);
+    localparam int STARTUP_BITS = $clog2(STARTUP_CYCLES + 1);
 
     // Reject parameters that break the slot
     // A spacing at or under the join would raise CALSB while CALS is still high
@@ -87,6 +95,8 @@ module sequencer #(
     logic [3:0]             read_cycle;
     logic                   scan_run;
     logic [ROW_BITS-1:0]    scan_next;
+    logic [STARTUP_BITS-1:0] startup_count;
+    logic [ROWS-1:0]        calibrated;
 
     // Next state
     logic [ROW_BITS-1:0]    next_row;
@@ -118,7 +128,9 @@ module sequencer #(
     logic                   read_active_d;
     logic [ROW_BITS-1:0]    active_row_d;
     logic [3:0]             read_cycle_d;
-    logic [ROWS-1:0]        sel_d, calg_d, cald_d, cals_d, calsb_d;
+    logic [ROWS-1:0]        sel_d, calg_d, cald_d, cals_d, calsb_d, clampb_d;
+    logic [ROWS-1:0]        calibrated_d;
+    logic                   clamp_release_d;
 
     always_comb begin
         // Start the next slot unless a read of its row is still running
@@ -126,7 +138,7 @@ module sequencer #(
         slot_due = slot_cycle == SLOT_BITS'(SLOT_SPACING - 1);
         next_run = !pass_done || cal_en;
         read_continues = read_active && read_cycle != 4'(READ_LAST);
-        slot_start = slot_due && !(next_run && read_continues && active_row == next_row);
+        slot_start = slot_due && startup_count == '0 && !(next_run && read_continues && active_row == next_row);
 
         // Advance the slot timer
         cal_row_d = cal_row;
@@ -155,6 +167,17 @@ module sequencer #(
         calg_d = own_slot_d & {ROWS{slot_cycle_d >= SLOT_BITS'(CALG_ON) && slot_cycle_d < SLOT_BITS'(CALG_OFF)}};
         cald_d = own_slot_d & {ROWS{slot_cycle_d >= SLOT_BITS'(CALD_ON) && slot_cycle_d < SLOT_BITS'(CALS_OFF)}};
         cals_d = own_slot_d & {ROWS{slot_cycle_d >= SLOT_BITS'(CALS_ON) && slot_cycle_d < SLOT_BITS'(CALS_OFF)}};
+
+        // Hold the clamp from reset to the first join, and in each slot to one cycle past its join
+        clamp_release_d = slot_cycle_d > SLOT_BITS'(JOIN);
+        calibrated_d = calibrated | (own_slot_d & {ROWS{guard_start_d}});
+        clampb_d = calibrated & ~(own_slot_d & {ROWS{!clamp_release_d}});
+    end
+
+    // Start-up wait before the first slot
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)                 startup_count <= STARTUP_BITS'(STARTUP_CYCLES);
+        else if (startup_count != '0) startup_count <= startup_count - 1'b1;
     end
 
     // Guard counter of each row
@@ -222,6 +245,7 @@ module sequencer #(
     // Reset raises CALS and CALSB on every row, so SR and SP tie each log node
     // to VREF. Left floating, a dark node is pumped to about 1.1 V by the
     // follower's well as the supply ramps, and only its photocurrent brings it back.
+    // CLAMPB stays low, and keeps each row's clamp on, until the row's first join.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             cal_row <= ROW_BITS'(ROWS - 1);
@@ -233,6 +257,7 @@ module sequencer #(
             read_cycle <= '0;
             scan_run <= 1'b0;
             scan_next <= '0;
+            calibrated <= '0;
             read_grant <= 1'b0;
             sel <= '0;
             selb <= '1;
@@ -240,6 +265,7 @@ module sequencer #(
             cald <= '0;
             cals <= '1;
             calsb <= '1;
+            clampb <= '0;
             sample <= 1'b0;
             sample_row <= '0;
         end else begin
@@ -252,6 +278,7 @@ module sequencer #(
             read_cycle <= read_cycle_d;
             scan_run <= scan_run_d;
             scan_next <= scan_next_d;
+            calibrated <= calibrated_d;
             read_grant <= grant;
             sel <= sel_d;
             selb <= ~sel_d;
@@ -259,6 +286,7 @@ module sequencer #(
             cald <= cald_d;
             cals <= cals_d;
             calsb <= calsb_d;
+            clampb <= clampb_d;
             sample <= read_active_d && read_cycle_d == 4'(READ_LAST);
             if (read_active_d && read_cycle_d == 4'(READ_LAST)) sample_row <= active_row_d;
         end

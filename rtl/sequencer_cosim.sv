@@ -16,6 +16,7 @@ module sequencer_cosim (
     output logic [15:0] cald,
     output logic [15:0] cals,
     output logic [15:0] calsb,
+    output logic [15:0] clampb,
     output logic        sample,
     output logic [3:0]  sample_row
 );

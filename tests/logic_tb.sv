@@ -10,10 +10,11 @@ module logic_tb;
     localparam int JOIN = 685;
     localparam int GUARD_CYCLES = 5120;
     localparam int SETTLE_CYCLES = 20000;
+    localparam int STARTUP_CYCLES = 4000;
     localparam int READ_CYCLES = 16;
     localparam int RELEASE_EDGES = 3;
     localparam int ROUND = ROWS * SLOT_SPACING;
-    localparam int LONGEST_WAIT = ROUND + SETTLE_CYCLES + JOIN + GUARD_CYCLES;
+    localparam int LONGEST_WAIT = STARTUP_CYCLES + ROUND + SETTLE_CYCLES + JOIN + GUARD_CYCLES;
     localparam int IDLE = 1 << 30;
     localparam int PRINTED_FAILURES = 30;
     localparam real CYCLE_US = 0.1;
@@ -40,12 +41,12 @@ module logic_tb;
     logic [3:0]      win_last = '0;
     logic            read_ready;
     logic            read_grant;
-    logic [ROWS-1:0] sel, selb, calg, cald, cals, calsb;
+    logic [ROWS-1:0] sel, selb, calg, cald, cals, calsb, clampb;
     logic            sample;
     logic [3:0]      sample_row;
     real             column_out;
 
-    sequencer #(.SLOT_SPACING(SLOT_SPACING)) dut (.*);
+    sequencer #(.SLOT_SPACING(SLOT_SPACING), .STARTUP_CYCLES(STARTUP_CYCLES)) dut (.*);
 
     column_model #(.ROWS(ROWS)) model (
         .sel(sel), .selb(selb), .calg(calg), .cald(cald), .cals(cals), .calsb(calsb), .out(column_out));
@@ -95,6 +96,8 @@ module logic_tb;
     int slots_seen = 0;
     int pass_end_cycle = IDLE;
     logic [ROWS-1:0] calsb_before = '1;
+    logic [ROWS-1:0] joined = '0;
+    int release_cycle = IDLE;
 
     initial begin
         for (int r = 0; r < ROWS; r++) begin
@@ -201,7 +204,7 @@ module logic_tb;
         // before any row's first slot, which is the one time both are on.
         if (in_reset) begin
             if (sel != '0 || selb != '1 || calg != '0 || cald != '0 || cals != '1 || calsb != '1 ||
-                sample || read_grant || read_ready)
+                clampb != '0 || sample || read_grant || read_ready)
                 fail("row lines leave the reset state during reset");
             calsb_before = '1;
             sel_before = '0;
@@ -209,8 +212,9 @@ module logic_tb;
             read_age = IDLE;
             scan_started = 1'b0;
         end else begin
-            if ((^{read_ready, read_grant, sel, selb, calg, cald, cals, calsb, sample, sample_row}) === 1'bx)
+            if ((^{read_ready, read_grant, sel, selb, calg, cald, cals, calsb, clampb, sample, sample_row}) === 1'bx)
                 fail("unknown output after reset");
+            if (release_cycle == IDLE) release_cycle = cycle;
             if ((cals & calsb) != '0) fail($sformatf("SR and SP on together on row %0d", row_of(cals & calsb)));
 
             // Track slots and guards
@@ -220,6 +224,8 @@ module logic_tb;
             if ($countones(falls) > 1) fail("two slots start together");
             if (falls != '0) begin
                 slot_row = row_of(falls);
+                if (slots_seen == 0 && cycle - release_cycle != STARTUP_CYCLES)
+                    fail($sformatf("first slot %0d cycles after reset release, not %0d", cycle - release_cycle, STARTUP_CYCLES));
                 start_cycle[slot_row] = cycle;
                 row_slots[slot_row]++;
                 slot_starts++;
@@ -229,8 +235,19 @@ module logic_tb;
             if (rises != '0) begin
                 row = row_of(rises);
                 rise_cycle[row] = cycle;
+                joined[row] = 1'b1;
                 if (slots_seen == ROWS && pass_end_cycle == IDLE) pass_end_cycle = cycle;
             end
+
+            // Check the start-up wait and the clamps
+            // Until the first slot every line holds its released state. CLAMPB is
+            // high exactly where the row has joined, is out of its slot and did
+            // not join in this cycle, so it rises one cycle after CALSB.
+            if (slots_seen == 0 && (calg != '0 || cald != '0 || cals != '0 || calsb != '1 || clampb != '0))
+                fail("slot line moves during the start-up wait");
+            for (int r = 0; r < ROWS; r++)
+                if (clampb[r] !== (joined[r] && calsb[r] && rise_cycle[r] != cycle))
+                    fail($sformatf("CLAMPB of row %0d is %b with CALSB %b after %0d slots", r, clampb[r], calsb[r], row_slots[r]));
 
             // Track reads
             if ($countones(sel) > 1 || selb != ~sel) fail("more than one row selected, or SELB not the inverse of SEL");

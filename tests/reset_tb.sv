@@ -5,11 +5,11 @@
 module reset_tb;
 
     localparam int ROWS = 16;
-    localparam int OUTPUT_BITS = 6 * ROWS + 7;
+    localparam int OUTPUT_BITS = 7 * ROWS + 7;
     localparam int RESET_CYCLES = 20;
     localparam int UNKNOWN_INPUT_CYCLES = 16;
     localparam int CHECKED_CYCLES = 200;
-    localparam int READS_OPEN_CYCLES = 40000;
+    localparam int READS_OPEN_CYCLES = 44000;
 
     logic            clk = 1'b0;
     logic            run_clock = 1'b0;
@@ -22,7 +22,7 @@ module reset_tb;
     logic [3:0]      win_last;
     logic            read_ready;
     logic            read_grant;
-    logic [ROWS-1:0] sel, selb, calg, cald, cals, calsb;
+    logic [ROWS-1:0] sel, selb, calg, cald, cals, calsb, clampb;
     logic            sample;
     logic [3:0]      sample_row;
 
@@ -36,7 +36,7 @@ module reset_tb;
     bit checking = 1'b0;
     int checks = 0;
 
-    assign outputs = {read_ready, read_grant, sel, selb, calg, cald, cals, calsb, sample, sample_row};
+    assign outputs = {read_ready, read_grant, sel, selb, calg, cald, cals, calsb, clampb, sample, sample_row};
 
     function automatic void check_outputs();
         for (int b = 0; b < OUTPUT_BITS; b++)
@@ -81,12 +81,13 @@ module reset_tb;
         names = "";
         if (unknown[OUTPUT_BITS-1]) names = {names, " read_ready"};
         if (unknown[OUTPUT_BITS-2]) names = {names, " read_grant"};
-        if (unknown[5*ROWS+5 +: ROWS] != '0) names = {names, " sel"};
-        if (unknown[4*ROWS+5 +: ROWS] != '0) names = {names, " selb"};
-        if (unknown[3*ROWS+5 +: ROWS] != '0) names = {names, " calg"};
-        if (unknown[2*ROWS+5 +: ROWS] != '0) names = {names, " cald"};
-        if (unknown[ROWS+5 +: ROWS] != '0) names = {names, " cals"};
-        if (unknown[5 +: ROWS] != '0) names = {names, " calsb"};
+        if (unknown[6*ROWS+5 +: ROWS] != '0) names = {names, " sel"};
+        if (unknown[5*ROWS+5 +: ROWS] != '0) names = {names, " selb"};
+        if (unknown[4*ROWS+5 +: ROWS] != '0) names = {names, " calg"};
+        if (unknown[3*ROWS+5 +: ROWS] != '0) names = {names, " cald"};
+        if (unknown[2*ROWS+5 +: ROWS] != '0) names = {names, " cals"};
+        if (unknown[ROWS+5 +: ROWS] != '0) names = {names, " calsb"};
+        if (unknown[5 +: ROWS] != '0) names = {names, " clampb"};
         if (unknown[4]) names = {names, " sample"};
         if (unknown[3:0] != '0) names = {names, " sample_row"};
         return names;

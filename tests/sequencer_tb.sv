@@ -6,6 +6,7 @@ module sequencer_tb;
 
     parameter int SLOT_SPACING = 1024;
     parameter int SETTLE_CYCLES = 20000;
+    parameter int STARTUP_CYCLES = 4000;
 
     localparam int ROWS = 16;
     localparam int STRIDE = 7;
@@ -14,7 +15,7 @@ module sequencer_tb;
     localparam int FIRST_READ = JOIN + GUARD_CYCLES;
     localparam int IDLE = 1 << 30;
     localparam int ROUND = ROWS * SLOT_SPACING;
-    localparam int LONGEST_WAIT = ROUND + SETTLE_CYCLES + FIRST_READ;
+    localparam int LONGEST_WAIT = STARTUP_CYCLES + ROUND + SETTLE_CYCLES + FIRST_READ;
     localparam int RELEASE_EDGES = 3;
 
     logic            clk = 1'b0;
@@ -27,11 +28,11 @@ module sequencer_tb;
     logic [3:0]      win_last = '0;
     logic            read_ready;
     logic            read_grant;
-    logic [ROWS-1:0] sel, selb, calg, cald, cals, calsb;
+    logic [ROWS-1:0] sel, selb, calg, cald, cals, calsb, clampb;
     logic            sample;
     logic [3:0]      sample_row;
 
-    sequencer #(.SLOT_SPACING(SLOT_SPACING), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (.*);
+    sequencer #(.SLOT_SPACING(SLOT_SPACING), .SETTLE_CYCLES(SETTLE_CYCLES), .STARTUP_CYCLES(STARTUP_CYCLES)) dut (.*);
 
     always #50 clk = !clk;
 
@@ -65,6 +66,10 @@ module sequencer_tb;
     bit pass_seen = 1'b0;
     int pass_end_cycle = 0;
     logic [ROWS-1:0] calsb_before = '1;
+    logic [ROWS-1:0] clampb_before = '0;
+    logic [ROWS-1:0] joined = '0;
+    int release_cycle = -1;
+    int first_start_cycle = -1;
 
     // Per-cycle rule violations
     int cycles_checked = 0;
@@ -77,6 +82,9 @@ module sequencer_tb;
     int bad_early_read = 0;
     int bad_reset_state = 0;
     int bad_ready = 0;
+    int bad_clamp_in_slot = 0;
+    int bad_clamp_hold = 0;
+    int bad_clamp_rise = 0;
     int reset_cycles_checked = 0;
 
     // Reset synchronizer, released at the third edge after rst_n rises
@@ -101,6 +109,10 @@ module sequencer_tb;
         calibrated.delete();
         pass_seen = 1'b0;
         calsb_before = '1;
+        clampb_before = '0;
+        joined = '0;
+        release_cycle = -1;
+        first_start_cycle = -1;
     endtask
 
     initial clear_reference();
@@ -121,19 +133,19 @@ module sequencer_tb;
 
     // Icarus gets $isunknown wrong on a concatenation, so reduce with XOR instead
     function automatic bit outputs_unknown();
-        return (^{read_ready, read_grant, sel, selb, calg, cald, cals, calsb, sample, sample_row}) === 1'bx;
+        return (^{read_ready, read_grant, sel, selb, calg, cald, cals, calsb, clampb, sample, sample_row}) === 1'bx;
     endfunction
 
-    // In reset, SR and SP of every row tie the log node to VREF
+    // In reset, SR and SP of every row tie the log node to VREF, and every clamp is on
     function automatic bit reset_state();
         return sel == '0 && selb == '1 && calg == '0 && cald == '0 && cals == '1 && calsb == '1 &&
-               !sample && !read_grant && !read_ready;
+               clampb == '0 && !sample && !read_grant && !read_ready;
     endfunction
 
     event checked;
 
     always @(negedge clk) begin
-        logic [ROWS-1:0] falls, rises, own;
+        logic [ROWS-1:0] falls, rises, own, clamp_rises;
         int age, row;
 
         cycle++;
@@ -142,6 +154,7 @@ module sequencer_tb;
             if (!reset_state() || outputs_unknown()) bad_reset_state++;
         end else begin
             cycles_checked++;
+            if (release_cycle < 0) release_cycle = cycle;
 
             // Track slots and guards
             falls = calsb_before & ~calsb;
@@ -151,12 +164,14 @@ module sequencer_tb;
                 if ($countones(falls) > 1) bad_slot_shape++;
                 slot_row = row_of(falls);
                 start_cycle[slot_row] = cycle;
+                if (first_start_cycle < 0) first_start_cycle = cycle;
                 slot_starts++;
                 calibrated.push_back(slot_row);
             end
             if (rises != '0) begin
                 row = row_of(rises);
                 rise_cycle[row] = cycle;
+                joined[row] = 1'b1;
                 if (calibrated.size() == ROWS && row == slot_order(ROWS - 1) && !pass_seen) begin
                     pass_seen = 1'b1;
                     pass_end_cycle = cycle;
@@ -171,6 +186,17 @@ module sequencer_tb;
                 if (!pass_seen || cycle - pass_end_cycle < SETTLE_CYCLES) bad_early_read++;
             end else if (read_age != IDLE) begin
                 read_age++;
+            end
+
+            // Check the clamp of every row
+            // CLAMPB is high exactly where the row has joined since reset, is out
+            // of its slot and did not join in this cycle.
+            clamp_rises = ~clampb_before & clampb;
+            clampb_before = clampb;
+            for (int r = 0; r < ROWS; r++) begin
+                if (!calsb[r] && clampb[r]) bad_clamp_in_slot++;
+                if (clampb[r] != (joined[r] && calsb[r] && rise_cycle[r] != cycle)) bad_clamp_hold++;
+                if (clamp_rises[r] && rise_cycle[r] != cycle - 1) bad_clamp_rise++;
             end
 
             // Check the rules of this cycle
@@ -254,6 +280,8 @@ module sequencer_tb;
         in_order = calibrated.size() >= ROWS;
         for (int r = 0; r < ROWS && in_order; r++) in_order = calibrated[r] == slot_order(r);
         check({name, ": full pass in stride-7 order before the first read"}, in_order && pass_seen);
+        check($sformatf("%s: first slot %0d cycles after the synchronizer releases", name, STARTUP_CYCLES),
+              first_start_cycle - release_cycle == STARTUP_CYCLES);
         // At a short spacing the row can still be in its guard when reads open
         opens = pass_end_cycle + SETTLE_CYCLES;
         if (rise_cycle[5] + GUARD_CYCLES > opens) opens = rise_cycle[5] + GUARD_CYCLES;
@@ -420,12 +448,17 @@ module sequencer_tb;
         check("select and sample strobe at read cycle 15 for the right row", bad_read_shape == 0);
         check("slot phases on the right cycles", bad_slot_shape == 0);
         check("no read before the first pass", bad_early_read == 0);
+        check("clampb low wherever calsb is low", bad_clamp_in_slot == 0);
+        check("clampb high in hold once the row has joined, low before", bad_clamp_hold == 0);
+        check("clampb rises exactly one cycle after calsb", bad_clamp_rise == 0);
         if (bad_select_in_slot + bad_read_shape + bad_slot_shape + bad_unknown + bad_cals_overlap +
-            bad_one_hot + bad_early_read + bad_reset_state + bad_ready != 0)
+            bad_one_hot + bad_early_read + bad_reset_state + bad_ready + bad_clamp_in_slot +
+            bad_clamp_hold + bad_clamp_rise != 0)
             $display({"violations: unknown %0d, overlap %0d, select %0d, one-hot %0d, read %0d, slot %0d, ",
-                      "early %0d, reset %0d, ready %0d"},
+                      "early %0d, reset %0d, ready %0d, clamp in slot %0d, clamp hold %0d, clamp rise %0d"},
                      bad_unknown, bad_cals_overlap, bad_select_in_slot, bad_one_hot, bad_read_shape,
-                     bad_slot_shape, bad_early_read, bad_reset_state, bad_ready);
+                     bad_slot_shape, bad_early_read, bad_reset_state, bad_ready, bad_clamp_in_slot,
+                     bad_clamp_hold, bad_clamp_rise);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "sequencer rules test failed");
