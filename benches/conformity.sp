@@ -6,12 +6,16 @@
 * Slot and read timing
 * Slots are packed every 512 cycles, closer than the sequencer's spacing. A row
 * past cycle 484 holds only CALSB low, so it shares no line with the next slot.
-.param tcyc=100n tslot={512*tcyc} tfirst=20u tlen={16*tcyc}
+* The first slot starts where the sequencer puts it: reset release (treset, as
+* in rowlines), two synchronizer edges, STARTUP_CYCLES and the slot's own edge.
+.param treset=15u startup=4000
+.param tcyc=100n tslot={512*tcyc} tfirst={treset+(startup+3)*tcyc} tlen={16*tcyc}
 .param tread={tfirst+16*tslot+2048*tcyc+4000u}
 .param tstop={tread+16*tlen+1u}
 .csparam tread={tread}
 .csparam tlen={tlen}
 .csparam tstop={tstop}
+.csparam tslotend={tfirst+15*tslot+482*tcyc}
 
 * Light on each row
 .func light(row) {10p*pwr(10, 4*row/15)}
@@ -83,7 +87,6 @@ let dark_drift_mv = (pd_start - pd_before)*1000
 print dark_drift_mv
 
 * Check the bright row's load source at the end of its slot
-let tslotend = 20u + 15*51.2u + 482*100n
 meas tran ms_end find v(xcolumn.xcore.xpixel15_ms) at=$&tslotend
 meas tran vref_end find v(xcolumn.vref) at=$&tslotend
 let ms_vref_mv = (ms_end - vref_end)*1000

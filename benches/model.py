@@ -15,12 +15,14 @@ MODEL = ROOT / "model"
 ROWS = 16
 
 # Slot and read timing shared by the decks and the model's testbench (ns)
-# The first slot waits 200 us after power-up, because the bias block's 1 nA
-# alone charges the IREF line's wire load, and a slot that finds the line low
-# pulls the stored gate below its level.
+# The first slot starts where the sequencer puts it, after its start-up wait
+# for the IREF line: reset release (treset in rowlines), two synchronizer
+# edges, STARTUP_CYCLES and the slot's own edge.
 CYCLE = 100
 SLOT = 512 * CYCLE
-FIRST = 200_000
+RESET = 15_000
+STARTUP_CYCLES = 4000
+FIRST = RESET + (STARTUP_CYCLES + 3) * CYCLE
 READ = FIRST + ROWS * SLOT + 2048 * CYCLE + 4_000_000
 LENGTH = 16 * CYCLE
 SAMPLE = 1_500

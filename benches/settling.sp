@@ -6,7 +6,10 @@
 * Slot and read timing, each row selected for 5 us
 * Slots are packed every 512 cycles, closer than the sequencer's spacing. A row
 * past cycle 484 holds only CALSB low, so it shares no line with the next slot.
-.param tcyc=100n tslot={512*tcyc} tfirst=20u tlen=5u
+* The first slot starts where the sequencer puts it: reset release (treset, as
+* in rowlines), two synchronizer edges, STARTUP_CYCLES and the slot's own edge.
+.param treset=15u startup=4000
+.param tcyc=100n tslot={512*tcyc} tfirst={treset+(startup+3)*tcyc} tlen=5u
 .param tread={tfirst+16*tslot+2048*tcyc+4000u}
 .param tstop={tread+16*tlen+1u}
 .csparam tread={tread}

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Pixel-to-pixel spread"""
+import os
 import sys
 
 import numpy as np
@@ -7,6 +8,7 @@ import numpy as np
 from measure import MeasureError, main, read_table, timed
 
 FILE_NAME = "spread.dat"
+GATE_FILE = "gates.dat"
 LEVELS = (10e-12, 1e-9, 100e-9)
 PIXELS = 16
 
@@ -34,9 +36,27 @@ def spread(current, output):
     return figures
 
 
+def first_pass(current, row, first, second):
+    """Largest change of a stored gate from the first pass to the second."""
+    pairs = set()
+    for level, number in zip(current, row):
+        match = [index for index, known in enumerate(LEVELS) if np.isclose(level, known, rtol=1e-3, atol=0)]
+        if not match:
+            raise MeasureError(f"stored gate read at {level:g} A, outside 10 pA, 1 nA and 100 nA")
+        if number != round(number) or not 0 <= number < PIXELS:
+            raise MeasureError(f"stored gate read names no row: {number:g}")
+        pairs.add((match[0], int(number)))
+    if len(pairs) != len(current) or len(pairs) != len(LEVELS) * PIXELS:
+        raise MeasureError(f"{len(current)} stored gate reads, expected one of each row at each level")
+    return {"first_pass_mv": 1000 * np.abs(second - first).max()}
+
+
 def measure(path):
     table = read_table(path, ["current_a", "out_v"])
-    return spread(table["current_a"], table["out_v"])
+    figures = spread(table["current_a"], table["out_v"])
+    gates = read_table(os.path.join(os.path.dirname(path), GATE_FILE), ["current_a", "row", "first_v", "second_v"])
+    figures.update(first_pass(gates["current_a"], gates["row"], gates["first_v"], gates["second_v"]))
+    return figures
 
 
 if __name__ == "__main__":

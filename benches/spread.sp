@@ -6,12 +6,20 @@
 * Slot and read timing
 * Slots are packed every 512 cycles, closer than the sequencer's spacing. A row
 * past cycle 484 holds only CALSB low, so it shares no line with the next slot.
-.param tcyc=100n tslot={512*tcyc} tfirst=20u tlen={16*tcyc}
+* The first slot starts where the sequencer puts it: reset release (treset, as
+* in rowlines), two synchronizer edges, STARTUP_CYCLES and the slot's own edge.
+* The second pass follows the first at once, as the sequencer's next round would.
+.param treset=15u startup=4000
+.param tcyc=100n tslot={512*tcyc} tfirst={treset+(startup+3)*tcyc} tlen={16*tcyc}
+.param tsecond={tfirst+16*tslot}
 .param settle=3000u
-.param tbase={tfirst+16*tslot+2048*tcyc}
+.param tbase={tsecond+16*tslot+2048*tcyc}
 .param tread={tbase+settle}
 .csparam tbase={tbase}
 .csparam tlen={tlen}
+.csparam tslot={tslot}
+.csparam tgate1={tfirst+483.5*tcyc}
+.csparam tgate2={tsecond+483.5*tcyc}
 
 * Same light on every row
 .param light=10p
@@ -36,28 +44,71 @@ xphoto13 PD13 0 photodiode current={light}
 xphoto14 PD14 0 photodiode current={light}
 xphoto15 PD15 0 photodiode current={light}
 
-* Calibrate every row in turn, then read them in order
-xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 CLAMPB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tlen}
-xrow1 SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 CLAMPB1 rowlines tcal={tfirst+1*tslot} tread={tread+1*tlen}
-xrow2 SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 CLAMPB2 rowlines tcal={tfirst+2*tslot} tread={tread+2*tlen}
-xrow3 SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 CLAMPB3 rowlines tcal={tfirst+3*tslot} tread={tread+3*tlen}
-xrow4 SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 CLAMPB4 rowlines tcal={tfirst+4*tslot} tread={tread+4*tlen}
-xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 CLAMPB5 rowlines tcal={tfirst+5*tslot} tread={tread+5*tlen}
-xrow6 SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 CLAMPB6 rowlines tcal={tfirst+6*tslot} tread={tread+6*tlen}
-xrow7 SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 CLAMPB7 rowlines tcal={tfirst+7*tslot} tread={tread+7*tlen}
-xrow8 SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 CLAMPB8 rowlines tcal={tfirst+8*tslot} tread={tread+8*tlen}
-xrow9 SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 CLAMPB9 rowlines tcal={tfirst+9*tslot} tread={tread+9*tlen}
-xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 CLAMPB10 rowlines tcal={tfirst+10*tslot} tread={tread+10*tlen}
-xrow11 SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 CLAMPB11 rowlines tcal={tfirst+11*tslot} tread={tread+11*tlen}
-xrow12 SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 CLAMPB12 rowlines tcal={tfirst+12*tslot} tread={tread+12*tlen}
-xrow13 SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 CLAMPB13 rowlines tcal={tfirst+13*tslot} tread={tread+13*tlen}
-xrow14 SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 CLAMPB14 rowlines tcal={tfirst+14*tslot} tread={tread+14*tlen}
-xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 CLAMPB15 rowlines tcal={tfirst+15*tslot} tread={tread+15*tlen}
+* Calibrate every row in turn twice, then read them in order
+xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 CLAMPB0 rowlines tcal={tfirst+0*tslot} tcal2={tsecond+0*tslot} tread={tread+0*tlen}
+xrow1 SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 CLAMPB1 rowlines tcal={tfirst+1*tslot} tcal2={tsecond+1*tslot} tread={tread+1*tlen}
+xrow2 SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 CLAMPB2 rowlines tcal={tfirst+2*tslot} tcal2={tsecond+2*tslot} tread={tread+2*tlen}
+xrow3 SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 CLAMPB3 rowlines tcal={tfirst+3*tslot} tcal2={tsecond+3*tslot} tread={tread+3*tlen}
+xrow4 SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 CLAMPB4 rowlines tcal={tfirst+4*tslot} tcal2={tsecond+4*tslot} tread={tread+4*tlen}
+xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 CLAMPB5 rowlines tcal={tfirst+5*tslot} tcal2={tsecond+5*tslot} tread={tread+5*tlen}
+xrow6 SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 CLAMPB6 rowlines tcal={tfirst+6*tslot} tcal2={tsecond+6*tslot} tread={tread+6*tlen}
+xrow7 SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 CLAMPB7 rowlines tcal={tfirst+7*tslot} tcal2={tsecond+7*tslot} tread={tread+7*tlen}
+xrow8 SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 CLAMPB8 rowlines tcal={tfirst+8*tslot} tcal2={tsecond+8*tslot} tread={tread+8*tlen}
+xrow9 SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 CLAMPB9 rowlines tcal={tfirst+9*tslot} tcal2={tsecond+9*tslot} tread={tread+9*tlen}
+xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 CLAMPB10 rowlines tcal={tfirst+10*tslot} tcal2={tsecond+10*tslot} tread={tread+10*tlen}
+xrow11 SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 CLAMPB11 rowlines tcal={tfirst+11*tslot} tcal2={tsecond+11*tslot} tread={tread+11*tlen}
+xrow12 SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 CLAMPB12 rowlines tcal={tfirst+12*tslot} tcal2={tsecond+12*tslot} tread={tread+12*tlen}
+xrow13 SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 CLAMPB13 rowlines tcal={tfirst+13*tslot} tcal2={tsecond+13*tslot} tread={tread+13*tlen}
+xrow14 SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 CLAMPB14 rowlines tcal={tfirst+14*tslot} tcal2={tsecond+14*tslot} tread={tread+14*tlen}
+xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 CLAMPB15 rowlines tcal={tfirst+15*tslot} tcal2={tsecond+15*tslot} tread={tread+15*tlen}
+
+* Breakpoints on the stored-gate reads, 50 ns after each CALG fall
+vmark mark 0 pwl(0 0
++ {tfirst+0*tslot+483.5*tcyc} 0
++ {tfirst+1*tslot+483.5*tcyc} 0
++ {tfirst+2*tslot+483.5*tcyc} 0
++ {tfirst+3*tslot+483.5*tcyc} 0
++ {tfirst+4*tslot+483.5*tcyc} 0
++ {tfirst+5*tslot+483.5*tcyc} 0
++ {tfirst+6*tslot+483.5*tcyc} 0
++ {tfirst+7*tslot+483.5*tcyc} 0
++ {tfirst+8*tslot+483.5*tcyc} 0
++ {tfirst+9*tslot+483.5*tcyc} 0
++ {tfirst+10*tslot+483.5*tcyc} 0
++ {tfirst+11*tslot+483.5*tcyc} 0
++ {tfirst+12*tslot+483.5*tcyc} 0
++ {tfirst+13*tslot+483.5*tcyc} 0
++ {tfirst+14*tslot+483.5*tcyc} 0
++ {tfirst+15*tslot+483.5*tcyc} 0
++ {tsecond+0*tslot+483.5*tcyc} 0
++ {tsecond+1*tslot+483.5*tcyc} 0
++ {tsecond+2*tslot+483.5*tcyc} 0
++ {tsecond+3*tslot+483.5*tcyc} 0
++ {tsecond+4*tslot+483.5*tcyc} 0
++ {tsecond+5*tslot+483.5*tcyc} 0
++ {tsecond+6*tslot+483.5*tcyc} 0
++ {tsecond+7*tslot+483.5*tcyc} 0
++ {tsecond+8*tslot+483.5*tcyc} 0
++ {tsecond+9*tslot+483.5*tcyc} 0
++ {tsecond+10*tslot+483.5*tcyc} 0
++ {tsecond+11*tslot+483.5*tcyc} 0
++ {tsecond+12*tslot+483.5*tcyc} 0
++ {tsecond+13*tslot+483.5*tcyc} 0
++ {tsecond+14*tslot+483.5*tcyc} 0
++ {tsecond+15*tslot+483.5*tcyc} 0)
+rmark mark 0 1meg
 
 .control
 set num_threads=1
+* The core is simulated from its extraction, which is flat: a net x1/n of the
+* schematic is x1_n there.
 save v(OUT)
+save v(xcolumn.xcore.xpixel0_g) v(xcolumn.xcore.xpixel1_g) v(xcolumn.xcore.xpixel2_g) v(xcolumn.xcore.xpixel3_g)
+save v(xcolumn.xcore.xpixel4_g) v(xcolumn.xcore.xpixel5_g) v(xcolumn.xcore.xpixel6_g) v(xcolumn.xcore.xpixel7_g)
+save v(xcolumn.xcore.xpixel8_g) v(xcolumn.xcore.xpixel9_g) v(xcolumn.xcore.xpixel10_g) v(xcolumn.xcore.xpixel11_g)
+save v(xcolumn.xcore.xpixel12_g) v(xcolumn.xcore.xpixel13_g) v(xcolumn.xcore.xpixel14_g) v(xcolumn.xcore.xpixel15_g)
 echo "current_a row out_v" > spread.dat
+echo "current_a row first_v second_v" > gates.dat
 
 * Run each light level on the same mismatch sample
 * The last row calibrated waits 3 ms after its guard at 10 pA, so a log node
@@ -90,6 +141,88 @@ while index < 3
     echo "$&level $&row $&vsample" >> spread.dat
     let row = row + 1
   end
+
+  * Read each stored gate just after its CALG fall in both passes
+  let tgate = tgate1 + 0*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel0_g) at=$&tgate
+  let tgate = tgate2 + 0*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel0_g) at=$&tgate
+  echo "$&level 0 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 1*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel1_g) at=$&tgate
+  let tgate = tgate2 + 1*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel1_g) at=$&tgate
+  echo "$&level 1 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 2*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel2_g) at=$&tgate
+  let tgate = tgate2 + 2*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel2_g) at=$&tgate
+  echo "$&level 2 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 3*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel3_g) at=$&tgate
+  let tgate = tgate2 + 3*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel3_g) at=$&tgate
+  echo "$&level 3 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 4*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel4_g) at=$&tgate
+  let tgate = tgate2 + 4*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel4_g) at=$&tgate
+  echo "$&level 4 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 5*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel5_g) at=$&tgate
+  let tgate = tgate2 + 5*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel5_g) at=$&tgate
+  echo "$&level 5 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 6*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel6_g) at=$&tgate
+  let tgate = tgate2 + 6*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel6_g) at=$&tgate
+  echo "$&level 6 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 7*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel7_g) at=$&tgate
+  let tgate = tgate2 + 7*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel7_g) at=$&tgate
+  echo "$&level 7 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 8*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel8_g) at=$&tgate
+  let tgate = tgate2 + 8*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel8_g) at=$&tgate
+  echo "$&level 8 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 9*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel9_g) at=$&tgate
+  let tgate = tgate2 + 9*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel9_g) at=$&tgate
+  echo "$&level 9 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 10*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel10_g) at=$&tgate
+  let tgate = tgate2 + 10*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel10_g) at=$&tgate
+  echo "$&level 10 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 11*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel11_g) at=$&tgate
+  let tgate = tgate2 + 11*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel11_g) at=$&tgate
+  echo "$&level 11 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 12*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel12_g) at=$&tgate
+  let tgate = tgate2 + 12*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel12_g) at=$&tgate
+  echo "$&level 12 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 13*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel13_g) at=$&tgate
+  let tgate = tgate2 + 13*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel13_g) at=$&tgate
+  echo "$&level 13 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 14*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel14_g) at=$&tgate
+  let tgate = tgate2 + 14*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel14_g) at=$&tgate
+  echo "$&level 14 $&gfirst $&gsecond" >> gates.dat
+  let tgate = tgate1 + 15*tslot
+  meas tran gfirst find v(xcolumn.xcore.xpixel15_g) at=$&tgate
+  let tgate = tgate2 + 15*tslot
+  meas tran gsecond find v(xcolumn.xcore.xpixel15_g) at=$&tgate
+  echo "$&level 15 $&gfirst $&gsecond" >> gates.dat
   destroy all
   setplot const
   let index = index + 1
