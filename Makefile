@@ -69,6 +69,14 @@ crossings: layout netlists
 frame: layout netlists
 	$(PYTHON) tools/frame.py --out build/frame --doc doc/frame.md
 
+# Run the spread bench at ss_cold for seeds 5 to 12 and write doc/first-pass.md, outside CI
+# FIRST_PASS_CONFIG can name another configuration, such as one that simulates the core's schematic.
+FIRST_PASS_CONFIG ?= $(SIGNOFF_CONFIG)
+
+.PHONY: first-pass
+first-pass: layout netlists
+	$(PYTHON) tools/first_pass.py --config $(FIRST_PASS_CONFIG) --out build/first-pass --doc doc/first-pass.md
+
 # Rewrite the datasheet's results table from the last sign-off runs in build/signoff
 .PHONY: datasheet
 datasheet:

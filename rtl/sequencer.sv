@@ -11,9 +11,9 @@ module sequencer #(
     parameter int SETTLE_CYCLES = 20000,
     // The 1 nA reference charges the IREF line slowly, and a slot that finds it
     // low stores a low gate. With 200 fF on IREF and VREF, the most that the
-    // datasheet allows, a slot is good from 350 us after power-up (startup
-    // bench, tt and ss_cold). The wait puts the first slot at 415 us, which
-    // leaves room for a source 15% weak.
+    // datasheet allows, a slot stores its gate within 0.05 mV from 350 us after
+    // power-up at every corner (startup bench). The wait puts the first slot at
+    // 415 us, which leaves room for a reference source 15% weak.
     parameter int STARTUP_CYCLES = 4000
 ) (
     input  logic                    clk,
@@ -60,7 +60,7 @@ module sequencer #(
     localparam int SLOT_BITS = $clog2(SLOT_COUNT);
     localparam int GUARD_BITS = $clog2(GUARD_CYCLES + 1);
     localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 2);
-    localparam int STARTUP_BITS = $clog2(STARTUP_CYCLES + 1);
+    localparam int STARTUP_BITS = $clog2(STARTUP_CYCLES + 2);
 
     // Reject parameters that break the slot
     // A spacing at or under the join would raise CALSB while CALS is still high

@@ -1,6 +1,6 @@
 # Ditcal
 
-Ditcal is a logarithmic pixel column for a SKY130 wide-dynamic-range image sensor. Sixteen self-calibrating pixels convert photocurrents from 10 pA to 100 nA into a voltage that falls by a fixed step per decade. A cascode column source loads the selected pixel's follower, and a two-stage Miller buffer in unity gain drives the 2 pF sampling capacitor of the next stage. A bias block derives every reference from one 5 uA bench current, and a SystemVerilog sequencer drives the 96 row lines. Any row can be read at any time, 1.5 us after its select, while other rows calibrate in the background.
+Ditcal is a logarithmic pixel column for a SKY130 wide-dynamic-range image sensor. Sixteen self-calibrating pixels convert photocurrents from 10 pA to 100 nA into a voltage that falls by a fixed step per decade. A cascode column source loads the selected pixel's follower, and a two-stage Miller buffer in unity gain drives the 2 pF sampling capacitor of the next stage. A bias block derives every reference from one 5 uA bench current, and a SystemVerilog sequencer drives the 112 row lines. Any row can be read at any time, 1.5 us after its select, while other rows calibrate in the background.
 
 ```
    IBIAS 5 uA ─► bias ──► VBK, VBC ──► column_source ──┐ (2 uA into COL)
@@ -9,7 +9,7 @@ Ditcal is a logarithmic pixel column for a SKY130 wide-dynamic-range image senso
                    └────► VBN (buffer)         │ │      │
   photodiode ─► PD[r] ┐                        │ │      │
   sequencer ─► row    ├─ pixel r (x16, core) ──┴─┴──────┴── COL ─► buffer ─► OUT ─► 2 pF
-  drivers  (6 lines) ─┘
+  drivers  (7 lines) ─┘
 ```
 
 Each pixel stores on an inversion-mode capacitor the gate voltage at which its subthreshold load ML carries the 1 nA reference with its source at VREF, so every pixel reads VREF at 1 nA whatever ML's threshold. Its lvt PMOS follower sits in its own n-well and reaches the column through a transmission gate. A keep-alive source, the column source's own unit, holds every idle follower at the column current, so row select does not move the charge on the log node.
@@ -67,6 +67,8 @@ You need the tools of the `chip` machine: ngspice 45, xschem, Magic, Icarus Veri
 | `make logic` | runs the sequencer's bench around the column model and its reset test in Icarus (about 35 s) |
 | `make schedule` | runs the sequencer with the model at slot spacings from 768 to 4096, outside CI, and writes doc/schedule.md |
 | `make flow` | takes the sequencer through the kit's OpenROAD flow and prints its setup slack, hold slack and route violations (about 3.5 minutes) |
+| `make first-pass` | runs the spread bench at ss_cold for seeds 5 to 12, outside CI, and writes every sample's spread and first-pass gate change into doc/first-pass.md (about 11 minutes). `FIRST_PASS_CONFIG=` names another configuration |
+| `signoff sim signoff/ditcal.toml startup --corner ss_cold` | prints the first slot's stored gate against its start time with the largest IREF and VREF loads, which sizes the sequencer's start-up wait |
 | `make frame` | runs a frame of 64 columns through the model for its fixed-pattern noise, outside CI, and writes doc/frame.md (about 6 minutes) |
 | `make datasheet` | rewrites the datasheet's results table from the sign-off runs in build/signoff |
 | `signoff sim signoff/ditcal.toml model --corner tt` | fits the model at one corner and prints its error against the extracted column in each decade |
@@ -93,6 +95,7 @@ CI (`.ci/run`) installs the Python packages, checks that the tools are there, pr
 | model/model_tb.sv, model/frame_tb.sv | the model on the model bench's schedule, and a frame of columns behind one sequencer |
 | benches/model.py | the model bench: block simulations, the fit, the model in Icarus and the column |
 | tools/frame.py, tools/schedule.py | frame statistics and the slot spacing sweep from the model |
+| tools/first_pass.py, doc/first-pass.md | the spread bench over mismatch seeds at ss_cold, and its samples |
 | tools/datasheet.py | the datasheet's results table, from the sign-off runs |
 | doc/datasheet.md | the user guide: ports, timing, results at every corner, model, sequencer, curves and noise |
 | doc/frame.md, doc/schedule.md, doc/scan.md | frame fixed-pattern noise, the calibration schedule and the windowed scan rates |

@@ -27,7 +27,7 @@ The sequencer (rtl/sequencer.sv) runs from a 10 MHz clock. It calibrates one row
 | VDD, VSS | supply | 1.7 to 1.9 V, 0 to 70 C |
 | IBIAS | input | 5 uA into the pin |
 | PD[15:0] | analog | log nodes, where the photodiodes connect (150 fF of junction each is assumed) |
-| SEL, SELB, CALG, CALD, CALS, CALSB [15:0] | input | row lines from the sequencer, through standard-cell drivers |
+| SEL, SELB, CALG, CALD, CALS, CALSB, CLAMPB [15:0] | input | row lines from the sequencer, through standard-cell drivers |
 | OUT | output | buffer output, into the 2 pF sampling capacitor |
 
 | Sequencer port | Direction | Width | Description |
@@ -38,7 +38,7 @@ The sequencer (rtl/sequencer.sv) runs from a 10 MHz clock. It calibrates one row
 | read_req, read_row | input | 1, 4 | one read of a row, taken when read_ready is high |
 | read_ready, read_grant | output | 1, 1 | a read can be taken this cycle; a read was taken |
 | win_en, win_first, win_last | input | 1, 4, 4 | windowed scan of rows win_first to win_last |
-| sel, selb, calg, cald, cals, calsb | output | 16 each | row lines |
+| sel, selb, calg, cald, cals, calsb, clampb | output | 16 each | row lines |
 | sample, sample_row | output | 1, 4 | strobe at 1.5 us after select, and the row sampled |
 
 ## Timing
@@ -47,13 +47,14 @@ A calibration slot starts every 1024 cycles (SLOT_SPACING), so a round of sixtee
 
 | Cycle in slot | Row lines | Effect |
 |---|---|---|
-| 0 | CALSB low | PD leaves ML |
+| 0 | CALSB low, CLAMPB low | PD leaves ML, and the clamp holds it |
 | 1 | CALG high | G joins D, which is still at VDD |
 | 2 | CALD high | D moves from VDD to IREF |
 | 3 | CALS high | ML's source goes to VREF, and the diode settles at 1 nA |
 | 483 | CALG low | G is held |
 | 484 | CALS low, CALD low | D returns to VDD |
 | 685 | CALSB high | PD returns to ML, and the guard begins |
+| 686 | CLAMPB high | the clamp releases PD |
 
 A read raises SEL and lowers SELB on a clock edge, gives the sample strobe 15 cycles later (1.5 us), and ends after 16 cycles, when the next read may start on the same edge.
 
@@ -66,6 +67,7 @@ The sequencer's parameters are given below.
 | SLOT_SPACING | 1024 | cycles from one slot start to the next, so a round of 16 rows takes 1.64 ms. It must be larger than 685, or elaboration stops with an error |
 | GUARD_CYCLES | 5120 | cycles after a slot during which its row is not read |
 | SETTLE_CYCLES | 20000 | cycles after the first calibration pass before any read |
+| STARTUP_CYCLES | 4000 | cycles from reset release to the first slot, while the 1 nA reference charges the IREF line |
 
 ### Windowed scan
 
@@ -77,7 +79,11 @@ Neighbouring rows calibrate at least 7 slots apart (7168 cycles at the default s
 
 ### Reset and start-up
 
-In reset every row holds CALS and CALSB high, which ties each log node to VREF while the supply ramps. Outside reset CALS and CALSB are never high together. After reset one calibration pass runs whatever cal_en is, and no read is taken until SETTLE_CYCLES after the pass, so that a dark log node released from VREF has reached its level. If the clock stops, the row lines hold their state, and a row stopped inside its slot keeps its log node floating. The first pass ends 16 slots after reset, and reads open 20000 cycles later, about 3.6 ms after reset is released.
+In reset every row holds CALS and CALSB high, which ties each log node to VREF while the supply ramps, and CLAMPB low. Outside reset CALS and CALSB are never high together. Each row keeps CLAMPB low until its first slot has rejoined, one cycle after CALSB rises, so a log node whose stored gate is not yet set is clamped. Later CLAMPB is low only in the row's own slot.
+
+After reset is released the sequencer waits STARTUP_CYCLES before the first slot, because the bias block charges the IREF line from its 1 nA source alone, and a slot that finds the line low stores a low gate. The first slot starts 4003 cycles after the release (two synchronizer edges, the wait and the slot's own edge), 415.3 us after power-up in the benches, whose reset is released at 15 us. The wait holds for at most 200 fF on each of IREF and VREF outside the core. One column draws about 95 fF on IREF (85 fF in the extracted core and 9 fF of wiring to the bias block), so the limit is about twice one column's line. With 200 fF the first slot's stored gate is within 0.05 mV of that of a late slot from 300 us after power-up at ss_cold, 350 us at tt and 150 us at ff_hot, and 181 mV low at ss_cold with a slot 20 us after power-up (`signoff sim` of the bench startup on the core's schematic, with every row at 100 nA and row 15 at 1 uA loading VREF in reset, 2026-12-23).
+
+After reset one calibration pass runs whatever cal_en is, and no read is taken until SETTLE_CYCLES after the pass, so that a dark log node released from VREF has reached its level. If the clock stops, the row lines hold their state, and a row stopped inside its slot keeps its log node floating. The first pass ends 16 slots after the first slot, and reads open 20000 cycles later, about 4.0 ms after reset is released.
 
 ## Results
 
@@ -137,6 +143,7 @@ The rows mean the following.
 | conformity_ss_1v9 | the same at the crossing of slow transistors with 1.9 V at 0 C |
 | swing | change of OUT from 10 pA to 100 nA at tt |
 | spread, spread_stretch | sigma of the sixteen pixels' outputs after calibration, worst of 10 pA, 1 nA and 100 nA |
+| first_pass | largest change of a stored gate from the first calibration pass after reset to the second, in the spread bench |
 | settling | OUT at 1.5 us against its value at 5 us, for row-to-row steps between 10 pA and 100 nA and onto 1 nA |
 | buffer_pm | phase margin of the buffer in unity gain into 2 pF |
 | droop | movement of the stored gate over 1 ms at 70 C |
@@ -184,7 +191,7 @@ A frame of 64 columns through the model behind one sequencer (`make frame`, doc/
 | 1 nA | 1.63 | 2.57 | 1.13 | 4.02 |
 | 100 nA | 1.54 | 2.57 | 1.11 | 4.01 |
 
-VREF varies by 10.3 mV sigma between bias blocks, and it moves every pixel of its column. If you tile the column, you should share one bias block between the columns, or remove column offsets after the ADC. Droop and the tail of the log node's dip after a slot add 0.002 mV and 0.38 mV at 10 pA, so a pixel reads nearly the same in every frame.
+VREF varies by 10.3 mV sigma between bias blocks, and it moves every pixel of its column. If you tile the column, you should share one bias block between the columns within the line loads given under Reset and start-up, or remove column offsets after the ADC. Droop and the tail of the log node's dip after a slot add 0.002 mV and 0.38 mV at 10 pA, so a pixel reads nearly the same in every frame.
 
 ### Calibration schedule
 
@@ -233,9 +240,9 @@ The routed block holds 4,318 cells, 357 of them flip-flops and 607 repair buffer
 
 The function bench runs the whole column with this RTL in d_cosim (Icarus), from a supply ramp with every stored gate at 0 V, with the windowed scan off. Its read program is tests/cases/reads_function.mem. A corner takes about 3 minutes of CPU time.
 
-The logic bench (`make logic`, or the configuration's bench logic) runs two tests in Icarus through benches/logic.py. tests/logic_tb.sv drives the sequencer with the column model (model/column_model.sv) at 16 light levels from 10 pA to 100 nA, scrambled over the rows, and counts as failures every read that decodes more than 0.13 decade from its row's light, every select of a row in its slot or guard, CALS and CALSB high together on a row outside reset, a scan read out of order or a free window row left unread, and a window row whose slot does not come round. tests/reset_tb.sv holds rst_n low with unknown inputs, releases it, and counts the output bits that are unknown during reset and for 200 cycles after release, at power-up and again in the middle of a scan. The script prints failures and reset_unknowns, and prints no figure where Icarus fails or a test stops before its end.
+The logic bench (`make logic`, or the configuration's bench logic) runs two tests in Icarus through benches/logic.py. tests/logic_tb.sv drives the sequencer with the column model (model/column_model.sv) at 16 light levels from 10 pA to 100 nA, scrambled over the rows, and counts as failures every read that decodes more than 0.13 decade from its row's light, every select of a row in its slot or guard, CALS and CALSB high together on a row outside reset, a first slot other than STARTUP_CYCLES after the release or a slot line that moves before it, CLAMPB other than high exactly where the row has rejoined since reset and is out of its slot, a scan read out of order or a free window row left unread, and a window row whose slot does not come round. tests/reset_tb.sv holds rst_n low with unknown inputs, releases it, and counts the output bits that are unknown during reset and for 200 cycles after release, at power-up and again in the middle of a scan. The script prints failures and reset_unknowns, and prints no figure where Icarus fails or a test stops before its end.
 
-The rules test (`make sequencer-test`) checks the slot and read timing cycle by cycle at SLOT_SPACING 1024 and 768, and first checks that Icarus and Yosys both refuse SLOT_SPACING 512 and 685.
+The rules test (`make sequencer-test`) checks the slot and read timing cycle by cycle at SLOT_SPACING 1024 and 768, and first checks that Icarus and Yosys both refuse SLOT_SPACING 512 and 685. Its CLAMPB rules are that the line is low wherever CALSB is low, high in hold once the row has rejoined after reset and low before, and rises exactly one cycle after CALSB.
 
 The column's benches are plain ngspice decks in benches/ with a Python measurement script beside each, run by `signoff run signoff/ditcal.toml` at every corner. The planted faults below are patches that the sign-off applies to a copy of the project, and each must fail its row.
 
