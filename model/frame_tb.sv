@@ -11,6 +11,7 @@ module frame_tb;
     localparam int SETTLE_CYCLES = 20000;
     localparam int JOIN = 685;
     localparam int GUARD_CYCLES = 5120;
+    localparam int STARTUP_CYCLES = 4000;
 
     logic            clk = 1'b0;
     logic            rst_n = 1'b0;
@@ -22,12 +23,12 @@ module frame_tb;
     logic [3:0]      win_last = 4'd15;
     logic            read_ready;
     logic            read_grant;
-    logic [ROWS-1:0] sel, selb, calg, cald, cals, calsb;
+    logic [ROWS-1:0] sel, selb, calg, cald, cals, calsb, clampb;
     logic            sample;
     logic [3:0]      sample_row;
     real             out [COLUMNS];
 
-    sequencer #(.SLOT_SPACING(SLOT_SPACING)) dut (.*);
+    sequencer #(.SLOT_SPACING(SLOT_SPACING), .STARTUP_CYCLES(STARTUP_CYCLES)) dut (.*);
 
     always #50 clk = !clk;
 
@@ -88,9 +89,9 @@ module frame_tb;
         end
     end
 
-    // Run the first pass, the wait before reads, and two rounds of reads
+    // Run the start-up wait, the first pass, the wait before reads, and two rounds of reads
     initial begin
-        #((ROWS * SLOT_SPACING + JOIN + GUARD_CYCLES + SETTLE_CYCLES + 2 * ROWS * SLOT_SPACING) * 100.0 + 1000.0);
+        #((STARTUP_CYCLES + ROWS * SLOT_SPACING + JOIN + GUARD_CYCLES + SETTLE_CYCLES + 2 * ROWS * SLOT_SPACING) * 100.0 + 1000.0);
         $fclose(read_file);
         $display("frame_tb: done");
         $finish;

@@ -22,3 +22,6 @@ The sequencer waits STARTUP_CYCLES (4000) after the reset synchronizer releases 
 | 415.3 (STARTUP_CYCLES 4000) | -0.03 | 0.00 | 0.00 |
 
 Every column bench and the model bench now start their first slot at 415.3 us, where the sequencer does, and the function bench's read program moved by the same 4000 cycles.
+
+The schematic column has only 9 fF of wiring on IREF, so its spread bench shows little of the effect: first_pass_mv was 0.08 to 0.09 mV even with no wait (`--at startup=0`, ss_cold, seed 5). With a local copy of cells/column.spice that puts 94 fF on IREF, about one column's line, first_pass_mv was 37 to 48 mV with no wait and 0.20 to 0.28 mV with the wait (same seed). The remainder comes from rows 0 and 1 and is not a start-up effect: row 0's first slot finds the line at the supply, while every later slot finds it near the previous row's gate, because the bench packs slots 512 cycles apart and leaves the line 3 us to recharge. Row 0 then stores its gate 0.2 to 0.3 mV higher in the first pass than in the second.
+
