@@ -244,7 +244,7 @@ The logic bench (`make logic`, or the configuration's bench logic) runs two test
 
 The rules test (`make sequencer-test`) checks the slot and read timing cycle by cycle at SLOT_SPACING 1024 and 768, and first checks that Icarus and Yosys both refuse SLOT_SPACING 512 and 685. Its CLAMPB rules are that the line is low wherever CALSB is low, high in hold once the row has rejoined after reset and low before, and rises exactly one cycle after CALSB.
 
-The column's benches are plain ngspice decks in benches/ with a Python measurement script beside each, run by `signoff run signoff/ditcal.toml` at every corner. The planted faults below are patches that the sign-off applies to a copy of the project, and each must fail its row.
+The column's benches are plain ngspice decks in benches/ with a Python measurement script beside each, run by `signoff run signoff/ditcal.toml` at every corner. The spread bench calibrates every row twice before its reads, and `make first-pass` runs it at ss_cold for sixteen more mismatch samples and lists them in doc/first-pass.md. The planted faults below are patches that the sign-off applies to a copy of the project, and each must fail its row.
 
 | Fault | Slip | Caught by |
 |---|---|---|
