@@ -4,11 +4,13 @@
 .include $ROOT/cells/column.spice
 
 * Slot and read timing, as in the conformity bench
-.param tcyc=100n tslot={512*tcyc} tfirst=20u tlen={16*tcyc}
+.param treset=15u startup=4000
+.param tcyc=100n tslot={512*tcyc} tfirst={treset+(startup+3)*tcyc} tlen={16*tcyc} tstep={17*tcyc}
 .param tread={tfirst+16*tslot+2048*tcyc+4000u}
-.param tstop={tread+16*tlen+1u}
+.param tstop={tread+16*tstep+1u}
 .csparam tread={tread}
 .csparam tlen={tlen}
+.csparam tstep={tstep}
 .csparam tstop={tstop}
 
 * Light on each row, and the overloaded row's light in the second column
@@ -87,39 +89,39 @@ xphotob14 BPD14 0 photodiode current={uniform > 0 ? uniform : light(14)}
 xphotob15 BPD15 0 photodiode current={uniform > 0 ? uniform : light(15)}
 
 * Row lines of both columns: calibrate every row in turn, then read in order
-xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 CLAMPB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tlen}
-xrow1 SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 CLAMPB1 rowlines tcal={tfirst+1*tslot} tread={tread+1*tlen}
-xrow2 SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 CLAMPB2 rowlines tcal={tfirst+2*tslot} tread={tread+2*tlen}
-xrow3 SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 CLAMPB3 rowlines tcal={tfirst+3*tslot} tread={tread+3*tlen}
-xrow4 SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 CLAMPB4 rowlines tcal={tfirst+4*tslot} tread={tread+4*tlen}
-xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 CLAMPB5 rowlines tcal={tfirst+5*tslot} tread={tread+5*tlen}
-xrow6 SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 CLAMPB6 rowlines tcal={tfirst+6*tslot} tread={tread+6*tlen}
-xrow7 SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 CLAMPB7 rowlines tcal={tfirst+7*tslot} tread={tread+7*tlen}
-xrow8 SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 CLAMPB8 rowlines tcal={tfirst+8*tslot} tread={tread+8*tlen}
-xrow9 SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 CLAMPB9 rowlines tcal={tfirst+9*tslot} tread={tread+9*tlen}
-xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 CLAMPB10 rowlines tcal={tfirst+10*tslot} tread={tread+10*tlen}
-xrow11 SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 CLAMPB11 rowlines tcal={tfirst+11*tslot} tread={tread+11*tlen}
-xrow12 SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 CLAMPB12 rowlines tcal={tfirst+12*tslot} tread={tread+12*tlen}
-xrow13 SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 CLAMPB13 rowlines tcal={tfirst+13*tslot} tread={tread+13*tlen}
-xrow14 SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 CLAMPB14 rowlines tcal={tfirst+14*tslot} tread={tread+14*tlen}
-xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 CLAMPB15 rowlines tcal={tfirst+15*tslot} tread={tread+15*tlen}
+xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 CLAMPB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tstep}
+xrow1 SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 CLAMPB1 rowlines tcal={tfirst+1*tslot} tread={tread+1*tstep}
+xrow2 SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 CLAMPB2 rowlines tcal={tfirst+2*tslot} tread={tread+2*tstep}
+xrow3 SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 CLAMPB3 rowlines tcal={tfirst+3*tslot} tread={tread+3*tstep}
+xrow4 SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 CLAMPB4 rowlines tcal={tfirst+4*tslot} tread={tread+4*tstep}
+xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 CLAMPB5 rowlines tcal={tfirst+5*tslot} tread={tread+5*tstep}
+xrow6 SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 CLAMPB6 rowlines tcal={tfirst+6*tslot} tread={tread+6*tstep}
+xrow7 SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 CLAMPB7 rowlines tcal={tfirst+7*tslot} tread={tread+7*tstep}
+xrow8 SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 CLAMPB8 rowlines tcal={tfirst+8*tslot} tread={tread+8*tstep}
+xrow9 SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 CLAMPB9 rowlines tcal={tfirst+9*tslot} tread={tread+9*tstep}
+xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 CLAMPB10 rowlines tcal={tfirst+10*tslot} tread={tread+10*tstep}
+xrow11 SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 CLAMPB11 rowlines tcal={tfirst+11*tslot} tread={tread+11*tstep}
+xrow12 SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 CLAMPB12 rowlines tcal={tfirst+12*tslot} tread={tread+12*tstep}
+xrow13 SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 CLAMPB13 rowlines tcal={tfirst+13*tslot} tread={tread+13*tstep}
+xrow14 SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 CLAMPB14 rowlines tcal={tfirst+14*tslot} tread={tread+14*tstep}
+xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 CLAMPB15 rowlines tcal={tfirst+15*tslot} tread={tread+15*tstep}
 
-xrowb0 BSEL0 BSELB0 BCALG0 BCALD0 BCALS0 BCALSB0 BCLAMPB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tlen}
-xrowb1 BSEL1 BSELB1 BCALG1 BCALD1 BCALS1 BCALSB1 BCLAMPB1 rowlines tcal={tfirst+1*tslot} tread={tread+1*tlen}
-xrowb2 BSEL2 BSELB2 BCALG2 BCALD2 BCALS2 BCALSB2 BCLAMPB2 rowlines tcal={tfirst+2*tslot} tread={tread+2*tlen}
-xrowb3 BSEL3 BSELB3 BCALG3 BCALD3 BCALS3 BCALSB3 BCLAMPB3 rowlines tcal={tfirst+3*tslot} tread={tread+3*tlen}
-xrowb4 BSEL4 BSELB4 BCALG4 BCALD4 BCALS4 BCALSB4 BCLAMPB4 rowlines tcal={tfirst+4*tslot} tread={tread+4*tlen}
-xrowb5 BSEL5 BSELB5 BCALG5 BCALD5 BCALS5 BCALSB5 BCLAMPB5 rowlines tcal={tfirst+5*tslot} tread={tread+5*tlen}
-xrowb6 BSEL6 BSELB6 BCALG6 BCALD6 BCALS6 BCALSB6 BCLAMPB6 rowlines tcal={tfirst+6*tslot} tread={tread+6*tlen}
-xrowb7 BSEL7 BSELB7 BCALG7 BCALD7 BCALS7 BCALSB7 BCLAMPB7 rowlines tcal={tfirst+7*tslot} tread={tread+7*tlen}
-xrowb8 BSEL8 BSELB8 BCALG8 BCALD8 BCALS8 BCALSB8 BCLAMPB8 rowlines tcal={tfirst+8*tslot} tread={tread+8*tlen}
-xrowb9 BSEL9 BSELB9 BCALG9 BCALD9 BCALS9 BCALSB9 BCLAMPB9 rowlines tcal={tfirst+9*tslot} tread={tread+9*tlen}
-xrowb10 BSEL10 BSELB10 BCALG10 BCALD10 BCALS10 BCALSB10 BCLAMPB10 rowlines tcal={tfirst+10*tslot} tread={tread+10*tlen}
-xrowb11 BSEL11 BSELB11 BCALG11 BCALD11 BCALS11 BCALSB11 BCLAMPB11 rowlines tcal={tfirst+11*tslot} tread={tread+11*tlen}
-xrowb12 BSEL12 BSELB12 BCALG12 BCALD12 BCALS12 BCALSB12 BCLAMPB12 rowlines tcal={tfirst+12*tslot} tread={tread+12*tlen}
-xrowb13 BSEL13 BSELB13 BCALG13 BCALD13 BCALS13 BCALSB13 BCLAMPB13 rowlines tcal={tfirst+13*tslot} tread={tread+13*tlen}
-xrowb14 BSEL14 BSELB14 BCALG14 BCALD14 BCALS14 BCALSB14 BCLAMPB14 rowlines tcal={tfirst+14*tslot} tread={tread+14*tlen}
-xrowb15 BSEL15 BSELB15 BCALG15 BCALD15 BCALS15 BCALSB15 BCLAMPB15 rowlines tcal={tfirst+15*tslot} tread={tread+15*tlen}
+xrowb0 BSEL0 BSELB0 BCALG0 BCALD0 BCALS0 BCALSB0 BCLAMPB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tstep}
+xrowb1 BSEL1 BSELB1 BCALG1 BCALD1 BCALS1 BCALSB1 BCLAMPB1 rowlines tcal={tfirst+1*tslot} tread={tread+1*tstep}
+xrowb2 BSEL2 BSELB2 BCALG2 BCALD2 BCALS2 BCALSB2 BCLAMPB2 rowlines tcal={tfirst+2*tslot} tread={tread+2*tstep}
+xrowb3 BSEL3 BSELB3 BCALG3 BCALD3 BCALS3 BCALSB3 BCLAMPB3 rowlines tcal={tfirst+3*tslot} tread={tread+3*tstep}
+xrowb4 BSEL4 BSELB4 BCALG4 BCALD4 BCALS4 BCALSB4 BCLAMPB4 rowlines tcal={tfirst+4*tslot} tread={tread+4*tstep}
+xrowb5 BSEL5 BSELB5 BCALG5 BCALD5 BCALS5 BCALSB5 BCLAMPB5 rowlines tcal={tfirst+5*tslot} tread={tread+5*tstep}
+xrowb6 BSEL6 BSELB6 BCALG6 BCALD6 BCALS6 BCALSB6 BCLAMPB6 rowlines tcal={tfirst+6*tslot} tread={tread+6*tstep}
+xrowb7 BSEL7 BSELB7 BCALG7 BCALD7 BCALS7 BCALSB7 BCLAMPB7 rowlines tcal={tfirst+7*tslot} tread={tread+7*tstep}
+xrowb8 BSEL8 BSELB8 BCALG8 BCALD8 BCALS8 BCALSB8 BCLAMPB8 rowlines tcal={tfirst+8*tslot} tread={tread+8*tstep}
+xrowb9 BSEL9 BSELB9 BCALG9 BCALD9 BCALS9 BCALSB9 BCLAMPB9 rowlines tcal={tfirst+9*tslot} tread={tread+9*tstep}
+xrowb10 BSEL10 BSELB10 BCALG10 BCALD10 BCALS10 BCALSB10 BCLAMPB10 rowlines tcal={tfirst+10*tslot} tread={tread+10*tstep}
+xrowb11 BSEL11 BSELB11 BCALG11 BCALD11 BCALS11 BCALSB11 BCLAMPB11 rowlines tcal={tfirst+11*tslot} tread={tread+11*tstep}
+xrowb12 BSEL12 BSELB12 BCALG12 BCALD12 BCALS12 BCALSB12 BCLAMPB12 rowlines tcal={tfirst+12*tslot} tread={tread+12*tstep}
+xrowb13 BSEL13 BSELB13 BCALG13 BCALD13 BCALS13 BCALSB13 BCLAMPB13 rowlines tcal={tfirst+13*tslot} tread={tread+13*tstep}
+xrowb14 BSEL14 BSELB14 BCALG14 BCALD14 BCALS14 BCALSB14 BCLAMPB14 rowlines tcal={tfirst+14*tslot} tread={tread+14*tstep}
+xrowb15 BSEL15 BSELB15 BCALG15 BCALD15 BCALS15 BCALSB15 BCLAMPB15 rowlines tcal={tfirst+15*tslot} tread={tread+15*tstep}
 
 .control
 set num_threads=1
@@ -131,7 +133,7 @@ rusage time
 echo "row current_a overload_current_a out_v overload_out_v" > overload.dat
 let row = 0
 while row < 16
-  let tsample = tread + row*tlen + 1.5u
+  let tsample = tread + row*tstep + 1.5u
   meas tran vplain find v(OUT) at=$&tsample
   meas tran vover find v(OUTB) at=$&tsample
   let current = 10p * 10^(4*row/15)

@@ -9,11 +9,13 @@
 * The first slot starts where the sequencer puts it: reset release (treset, as
 * in rowlines), two synchronizer edges, STARTUP_CYCLES and the slot's own edge.
 .param treset=15u startup=4000
-.param tcyc=100n tslot={512*tcyc} tfirst={treset+(startup+3)*tcyc} tlen={16*tcyc}
+* Each read selects its row for 16 cycles and leaves one idle cycle after it.
+.param tcyc=100n tslot={512*tcyc} tfirst={treset+(startup+3)*tcyc} tlen={16*tcyc} tstep={17*tcyc}
 .param tread={tfirst+16*tslot+2048*tcyc+4000u}
-.param tstop={tread+4*tlen+1u}
+.param tstop={tread+4*tstep+1u}
 .csparam tread={tread}
 .csparam tlen={tlen}
+.csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam tfirst={tfirst}
 .csparam tslot={tslot}
@@ -44,22 +46,22 @@ xphoto14 PD14 0 photodiode current={light(14)}
 xphoto15 PD15 0 photodiode current={light(15)}
 
 * Calibrate every row in turn, then read rows 0, 5, 10 and 15
-xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 CLAMPB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tlen}
+xrow0 SEL0 SELB0 CALG0 CALD0 CALS0 CALSB0 CLAMPB0 rowlines tcal={tfirst+0*tslot} tread={tread+0*tstep}
 xrow1 SEL1 SELB1 CALG1 CALD1 CALS1 CALSB1 CLAMPB1 rowlines tcal={tfirst+1*tslot}
 xrow2 SEL2 SELB2 CALG2 CALD2 CALS2 CALSB2 CLAMPB2 rowlines tcal={tfirst+2*tslot}
 xrow3 SEL3 SELB3 CALG3 CALD3 CALS3 CALSB3 CLAMPB3 rowlines tcal={tfirst+3*tslot}
 xrow4 SEL4 SELB4 CALG4 CALD4 CALS4 CALSB4 CLAMPB4 rowlines tcal={tfirst+4*tslot}
-xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 CLAMPB5 rowlines tcal={tfirst+5*tslot} tread={tread+1*tlen}
+xrow5 SEL5 SELB5 CALG5 CALD5 CALS5 CALSB5 CLAMPB5 rowlines tcal={tfirst+5*tslot} tread={tread+1*tstep}
 xrow6 SEL6 SELB6 CALG6 CALD6 CALS6 CALSB6 CLAMPB6 rowlines tcal={tfirst+6*tslot}
 xrow7 SEL7 SELB7 CALG7 CALD7 CALS7 CALSB7 CLAMPB7 rowlines tcal={tfirst+7*tslot}
 xrow8 SEL8 SELB8 CALG8 CALD8 CALS8 CALSB8 CLAMPB8 rowlines tcal={tfirst+8*tslot}
 xrow9 SEL9 SELB9 CALG9 CALD9 CALS9 CALSB9 CLAMPB9 rowlines tcal={tfirst+9*tslot}
-xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 CLAMPB10 rowlines tcal={tfirst+10*tslot} tread={tread+2*tlen}
+xrow10 SEL10 SELB10 CALG10 CALD10 CALS10 CALSB10 CLAMPB10 rowlines tcal={tfirst+10*tslot} tread={tread+2*tstep}
 xrow11 SEL11 SELB11 CALG11 CALD11 CALS11 CALSB11 CLAMPB11 rowlines tcal={tfirst+11*tslot}
 xrow12 SEL12 SELB12 CALG12 CALD12 CALS12 CALSB12 CLAMPB12 rowlines tcal={tfirst+12*tslot}
 xrow13 SEL13 SELB13 CALG13 CALD13 CALS13 CALSB13 CLAMPB13 rowlines tcal={tfirst+13*tslot}
 xrow14 SEL14 SELB14 CALG14 CALD14 CALS14 CALSB14 CLAMPB14 rowlines tcal={tfirst+14*tslot}
-xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 CLAMPB15 rowlines tcal={tfirst+15*tslot} tread={tread+3*tlen}
+xrow15 SEL15 SELB15 CALG15 CALD15 CALS15 CALSB15 CLAMPB15 rowlines tcal={tfirst+15*tslot} tread={tread+3*tstep}
 
 .control
 set num_threads=1
@@ -79,7 +81,7 @@ echo "row current_a ms_cal_v g_hold_v g_v pd_v sf_v col_v out_v" > probe.dat
 * Row 0
 let tms = tfirst + 0*tslot + 482*tcyc
 let thold = tfirst + 0*tslot + 483.5*tcyc
-let tsample = tread + 0*tlen + 1.5u
+let tsample = tread + 0*tstep + 1.5u
 meas tran ms_cal find v(xcolumn.xcore.xpixel0_ms) at=$&tms
 meas tran g_hold find v(xcolumn.xcore.xpixel0_g) at=$&thold
 meas tran g_read find v(xcolumn.xcore.xpixel0_g) at=$&tsample
@@ -93,7 +95,7 @@ echo "0 $&current $&ms_cal $&g_hold $&g_read $&pd_read $&sf_read $&col_read $&ou
 * Row 5
 let tms = tfirst + 5*tslot + 482*tcyc
 let thold = tfirst + 5*tslot + 483.5*tcyc
-let tsample = tread + 1*tlen + 1.5u
+let tsample = tread + 1*tstep + 1.5u
 meas tran ms_cal find v(xcolumn.xcore.xpixel5_ms) at=$&tms
 meas tran g_hold find v(xcolumn.xcore.xpixel5_g) at=$&thold
 meas tran g_read find v(xcolumn.xcore.xpixel5_g) at=$&tsample
@@ -107,7 +109,7 @@ echo "5 $&current $&ms_cal $&g_hold $&g_read $&pd_read $&sf_read $&col_read $&ou
 * Row 10
 let tms = tfirst + 10*tslot + 482*tcyc
 let thold = tfirst + 10*tslot + 483.5*tcyc
-let tsample = tread + 2*tlen + 1.5u
+let tsample = tread + 2*tstep + 1.5u
 meas tran ms_cal find v(xcolumn.xcore.xpixel10_ms) at=$&tms
 meas tran g_hold find v(xcolumn.xcore.xpixel10_g) at=$&thold
 meas tran g_read find v(xcolumn.xcore.xpixel10_g) at=$&tsample
@@ -121,7 +123,7 @@ echo "10 $&current $&ms_cal $&g_hold $&g_read $&pd_read $&sf_read $&col_read $&o
 * Row 15
 let tms = tfirst + 15*tslot + 482*tcyc
 let thold = tfirst + 15*tslot + 483.5*tcyc
-let tsample = tread + 3*tlen + 1.5u
+let tsample = tread + 3*tstep + 1.5u
 meas tran ms_cal find v(xcolumn.xcore.xpixel15_ms) at=$&tms
 meas tran g_hold find v(xcolumn.xcore.xpixel15_g) at=$&thold
 meas tran g_read find v(xcolumn.xcore.xpixel15_g) at=$&tsample

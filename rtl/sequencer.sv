@@ -204,10 +204,14 @@ module sequencer #(
 
     assign reads_open = pass_done && settle_count <= SETTLE_BITS'(1);
 
-    // Take a read once the previous one reaches its last cycle
+    // Take a read once the previous one has ended
+    // Every read is followed by one cycle with no row selected. The column
+    // source then lifts COL, so the next follower meets it from above. A row
+    // selected straight after an overloaded one otherwise met COL 350 mV low,
+    // and its log node kept 1.6 mV of the kick at the sample.
     always_comb begin
         busy_d = guard_d | (own_slot_d & {ROWS{in_slot_d}});
-        read_free = reads_open && !read_continues;
+        read_free = reads_open && !read_active;
         read_ready = read_free && !win_en && !busy_d[read_row];
         grant = read_req && read_ready;
 

@@ -12,6 +12,7 @@ module logic_tb;
     localparam int SETTLE_CYCLES = 20000;
     localparam int STARTUP_CYCLES = 4000;
     localparam int READ_CYCLES = 16;
+    localparam int READ_PERIOD = READ_CYCLES + 1;
     localparam int RELEASE_EDGES = 3;
     localparam int ROUND = ROWS * SLOT_SPACING;
     localparam int LONGEST_WAIT = STARTUP_CYCLES + ROUND + SETTLE_CYCLES + JOIN + GUARD_CYCLES;
@@ -193,7 +194,7 @@ module logic_tb;
     // Check the row lines once a cycle, half a cycle after the edge
     always @(negedge clk) begin
         logic [ROWS-1:0] falls, rises;
-        bit in_reset, begins, window_mode;
+        bit in_reset, begins, gap_cycle, window_mode;
         int row, expected;
 
         cycle++;
@@ -252,6 +253,8 @@ module logic_tb;
             // Track reads
             if ($countones(sel) > 1 || selb != ~sel) fail("more than one row selected, or SELB not the inverse of SEL");
             begins = sel != '0 && (sel_before == '0 || sample_before);
+            gap_cycle = sel == '0 && sel_before != '0;
+            if (begins && sel_before != '0) fail("read starts with no idle cycle after the last");
             if (sel == '0) begin
                 if (sel_before != '0 && !sample_before) fail($sformatf("read of row %0d ends before its sample", reading_row));
                 read_age = IDLE;
@@ -286,7 +289,7 @@ module logic_tb;
                     scan_started = 1'b1;
                     scan_pointer = (reading_row == int'(win_last)) ? int'(win_first) : (reading_row + 1) % ROWS;
                     scan_reads++;
-                end else if (reads_open() && read_age == IDLE && scan_expected() >= 0) begin
+                end else if (reads_open() && read_age == IDLE && !gap_cycle && scan_expected() >= 0) begin
                     fail("scan leaves a free window row unread");
                 end
             end else begin
@@ -499,7 +502,7 @@ module logic_tb;
             start = cycle;
             wait_cycles(4 * SLOT_SPACING);
             if (slot_starts != seen_slots) fail("slot started with cal_en low");
-            if (scan_reads - seen_reads < (cycle - start) / READ_CYCLES - 1)
+            if (scan_reads - seen_reads < (cycle - start) / READ_PERIOD - 1)
                 fail($sformatf("%0d reads of one row in %0d cycles", scan_reads - seen_reads, cycle - start));
             stop_window();
             cal_en = 1'b1;

@@ -77,6 +77,8 @@ module sequencer_tb;
     int bad_cals_overlap = 0;
     int bad_select_in_slot = 0;
     int bad_one_hot = 0;
+    int bad_no_gap = 0;
+    int select_run = 0;
     int bad_read_shape = 0;
     int bad_slot_shape = 0;
     int bad_early_read = 0;
@@ -203,6 +205,8 @@ module sequencer_tb;
             if (outputs_unknown()) bad_unknown++;
             if ((cals & calsb) != '0) bad_cals_overlap++;
             if ($countones(sel) > 1 || selb != ~sel) bad_one_hot++;
+            select_run = (sel != '0) ? select_run + 1 : 0;
+            if (select_run > 16) bad_no_gap++;
             if (sel != '0) begin
                 row = row_of(sel);
                 if (!calsb[row] || calg[row] || cald[row] || cals[row] || cycle - rise_cycle[row] < GUARD_CYCLES)
@@ -347,14 +351,14 @@ module sequencer_tb;
                   latency == 1);
         end
 
-        // Back-to-back reads every 16 cycles
+        // Back-to-back reads every 17 cycles, each followed by one idle cycle
         // Rows 8, 10, 12 and 14 on from the slot's row had their last slots 8 to 14
         // slots ago, so at a spacing of 726 cycles or more they are out of their guard.
         $display("back-to-back reads");
         wait_slot_start(row);
         for (int i = 0; i < 16; i++) begin
             read((row + 8 + 2 * ((i + 1) / 2 % 4)) % ROWS, latency);
-            if (i > 0) check($sformatf("back-to-back read %0d follows after 16 cycles", i), latency == 16);
+            if (i > 0) check($sformatf("back-to-back read %0d follows after 17 cycles", i), latency == 17);
             else check("first read of the burst is granted at once", latency == 1);
         end
 
@@ -388,7 +392,7 @@ module sequencer_tb;
               target_starts == 4 && shortest >= ROUND && longest <= ROUND + 16);
         check("reads of that row resume at the guard end", late_resumes == 0);
         check("reads of that row run back to back outside its slot and guard",
-              reads >= 3 * (ROUND - FIRST_READ) / 16);
+              reads >= 3 * (ROUND - FIRST_READ) / 17);
 
         // Random reads
         $display("random reads");
@@ -445,6 +449,7 @@ module sequencer_tb;
         check("cals and calsb never high together", bad_cals_overlap == 0);
         check("no select of a row in its slot or guard", bad_select_in_slot == 0);
         check("at most one row selected", bad_one_hot == 0);
+        check("every read is followed by a cycle with no row selected", bad_no_gap == 0);
         check("select and sample strobe at read cycle 15 for the right row", bad_read_shape == 0);
         check("slot phases on the right cycles", bad_slot_shape == 0);
         check("no read before the first pass", bad_early_read == 0);
@@ -452,7 +457,7 @@ module sequencer_tb;
         check("clampb high in hold once the row has joined, low before", bad_clamp_hold == 0);
         check("clampb rises exactly one cycle after calsb", bad_clamp_rise == 0);
         if (bad_select_in_slot + bad_read_shape + bad_slot_shape + bad_unknown + bad_cals_overlap +
-            bad_one_hot + bad_early_read + bad_reset_state + bad_ready + bad_clamp_in_slot +
+            bad_one_hot + bad_no_gap + bad_early_read + bad_reset_state + bad_ready + bad_clamp_in_slot +
             bad_clamp_hold + bad_clamp_rise != 0)
             $display({"violations: unknown %0d, overlap %0d, select %0d, one-hot %0d, read %0d, slot %0d, ",
                       "early %0d, reset %0d, ready %0d, clamp in slot %0d, clamp hold %0d, clamp rise %0d"},
