@@ -23,18 +23,32 @@ ecol COL 0 xpixel.SF 0 1
 .control
 set num_threads=1
 save all @m.xsource.xpm.msky130_fd_pr__pfet_01v8[vdsat] @m.xsource.xpc.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xpixel.xmf.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xpixel.xmf.msky130_fd_pr__pfet_01v8_lvt[id]
 dc vpd 0.25 0.65 0.01
+
+* Compare the keep-alive current with the column source over the sweep
+* The worst difference is the current step that the follower sees at row
+* select in this sample. The mean keeps its sign, for the spread over samples.
 let i_source = i(ecol)
 let i_keep = -i(vpixel)
-let error_pct = 100*abs(i_keep/i_source - 1)
-let match_error_pct = maximum(error_pct)
+let error_pct = 100*(i_keep/i_source - 1)
+let match_error_pct = maximum(abs(error_pct))
+let match_pct = mean(error_pct)
 let i_source_ua = mean(i_source)*1e6
 let sf_low = minimum(v(xpixel.SF))
 let sf_high = maximum(v(xpixel.SF))
 
+* Turn the step into the follower's source-gate step at PD 0.45 V
+let gm_follower = @m.xpixel.xmf.msky130_fd_pr__pfet_01v8_lvt[gm]
+let id_follower = @m.xpixel.xmf.msky130_fd_pr__pfet_01v8_lvt[id]
+let centre = floor(length(gm_follower)/2)
+let follower_gm_id = gm_follower[centre]/abs(id_follower[centre])
+let select_step_mv = 10*match_error_pct/follower_gm_id
+print match_error_pct match_pct select_step_mv follower_gm_id i_source_ua sf_low sf_high
+
 * Report the saturation voltages that the column's headroom is judged against
 let vdsat_main_mv = 1000*maximum(abs(@m.xsource.xpm.msky130_fd_pr__pfet_01v8[vdsat]))
 let vdsat_cascode_mv = 1000*maximum(abs(@m.xsource.xpc.msky130_fd_pr__pfet_01v8[vdsat]))
-print match_error_pct i_source_ua sf_low sf_high vdsat_main_mv vdsat_cascode_mv
+print vdsat_main_mv vdsat_cascode_mv
 .endc
 .end

@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 580 -100 0 0 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l13 lab=TK}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l14 lab=VDD}
 T {VBK diode, the column source's main unit,
-in the same W 4 fingers as the drawn copies} 740 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=PMK L=1 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+one finger of W 4 L 7 like the drawn copies} 740 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=PMK L=7 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l15 lab=TK}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l16 lab=VBK}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l17 lab=MK}
@@ -52,14 +52,14 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l28 lab=VSS}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l29 lab=TC}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l30 lab=VDD}
-T {Triode device, sets the main's Vsd to Vdsat plus about 60 mV} 340 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=PT L=1 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Triode device, sets the main's Vsd to Vdsat plus about 70 mV at ss_cold} 340 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=PT L=5.3 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l31 lab=TC}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l32 lab=VBC}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l33 lab=MC}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l34 lab=VDD}
-T {VBC diode, the cascode unit} 540 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=PD L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {VBC diode, the cascode unit's two fingers of W 4} 540 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=PD L=0.5 W=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l35 lab=MC}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l36 lab=VBC}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l37 lab=VBC}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 780 200 0 0 {name=l40 lab=VSS}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l41 lab=TA}
 C {devices/lab_pin.sym} 820 200 0 1 {name=l42 lab=VDD}
 T {Feeds 2 uA of the replica's 4 uA} 940 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=PMA L=1 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=PMA L=7 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l43 lab=TA}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l44 lab=VBK}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l45 lab=MA}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 180 500 0 0 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 220 530 0 1 {name=l53 lab=TB}
 C {devices/lab_pin.sym} 220 500 0 1 {name=l54 lab=VDD}
 T {Feeds 2 uA of the replica's 4 uA} 340 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=PMB L=1 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=PMB L=7 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l55 lab=TB}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l56 lab=VBK}
 C {devices/lab_pin.sym} 420 530 0 1 {name=l57 lab=MB}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 180 800 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 220 830 0 1 {name=l75 lab=TF}
 C {devices/lab_pin.sym} 220 800 0 1 {name=l76 lab=VDD}
 T {Follower bias, 2 uA} 340 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=PMF L=1 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=PMF L=7 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l77 lab=TF}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l78 lab=VBK}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l79 lab=MF}

@@ -11,8 +11,8 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=TOP}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
-T {Main device, the keep-alive unit MK. W/L 16 keeps Vdsat near 80 mV} 140 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=PM L=1 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Main device, the keep-alive unit MK, one finger of W 4 L 7. Vdsat near 280 mV at tt} 140 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=PM L=7 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l5 lab=TOP}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l6 lab=VBK}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l7 lab=MID}

@@ -54,7 +54,9 @@ C {devices/lab_pin.sym} 180 -100 0 0 {name=l26 lab=CALSB}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l27 lab=PD}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l28 lab=VSS}
 T {Follower in its own well tied to SF.
-WL 40 um2 for 1.7 mV sigma, W/L 22 for weak inversion} 340 -260 0 0 0.2 0.2 {}
+WL 40 um2 for 1.7 mV sigma. W/L 22 leaves it in
+moderate inversion at 2 uA: gm/Id 16.2 /V at tt
+and 15.0 /V at ff_hot (operating point, PD 0.45 V)} 340 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=MF L=1.35 W=7.5 nf=1 mult=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l29 lab=SF}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l30 lab=PD}
@@ -82,9 +84,10 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l43 lab=KS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l44 lab=VDD}
 T {Keep-alive source, the column source's
 main unit, so the follower keeps its current.
-Four fingers of W 4 as drawn, because the kit's
-models are binned by finger width} 140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MK L=1 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+One finger of W 4 L 7. L 7 holds it to PM within
+1% sigma, and one finger keeps the gate charge
+that it drains into VBK at row select small} 140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MK L=7 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l45 lab=KS}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l46 lab=VBK}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l47 lab=KC}

@@ -45,8 +45,10 @@ class CollectError(Exception):
 
 
 def run_case(out, name, config, corner, at, cores):
-    command = ["signoff", "sim", config, *BENCHES, "--corner", corner, "-j", str(cores),
-               "--out", str(out / name)]
+    # Run nominal devices only, because a row with samples (source_match) would
+    # otherwise print its range over the samples in place of the figures read here.
+    command = ["signoff", "sim", config, *BENCHES, "--corner", corner, "--samples", "0",
+               "-j", str(cores), "--out", str(out / name)]
     if at:
         command += ["--at", at]
     print(f"crossings: {name}: {' '.join(command)}", flush=True)
