@@ -178,22 +178,21 @@ C {devices/opin.sym} 1300 -20 0 0 {name=p5 lab=VBC}
 C {devices/opin.sym} 1300 0 0 0 {name=p6 lab=VBN}
 C {devices/opin.sym} 1300 20 0 0 {name=p7 lab=IREF}
 C {devices/opin.sym} 1300 40 0 0 {name=p8 lab=VREF}
-T {Clamp reference feed, 5 uA. Five cascode units' worth
-of the VBK unit, because the clamps need 10 uA at 0 V} 540 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=PMV L=1 W=4 nf=1 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Clamp reference feed, two VBK units for 4 uA} 540 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=PMV L=7 W=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1070 0 1 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 580 1100 0 0 {name=l106 lab=VBK}
 C {devices/lab_pin.sym} 620 1130 0 1 {name=l107 lab=MV}
 C {devices/lab_pin.sym} 620 1100 0 1 {name=l108 lab=VDD}
 T {Cascode} 740 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=PCV L=0.5 W=4 nf=1 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=PCV L=0.5 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1070 0 1 {name=l109 lab=MV}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l110 lab=VBC}
 C {devices/lab_pin.sym} 820 1130 0 1 {name=l111 lab=VCL}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l112 lab=VDD}
-T {Clamp replica. L 2 against the clamp's L 0.5 gives
-the clamp about 2.7 times the feed at 0 V on every corner} 940 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=MCR L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Clamp replica. L 3 against the clamp's L 0.5 gives
+the clamp about 4 times the feed at 0 V on every corner} 940 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=MCR L=3 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1070 0 1 {name=l113 lab=VCL}
 C {devices/lab_pin.sym} 980 1100 0 0 {name=l114 lab=VCL}
 C {devices/lab_pin.sym} 1020 1130 0 1 {name=l115 lab=VSS}

@@ -13,7 +13,7 @@ array set size {
     MSP {4 0.35 1}
     MSN {4 0.15 1}
     MKS {1 0.15 1}
-    MK  {16 1 4}
+    MK  {4 7 1}
     MKC {8 0.5 2}
     MC  {1 0.5 1}
     MCP {0.42 0.35 1}
@@ -26,7 +26,7 @@ set size(PM) $size(MK)
 set size(PC) $size(MKC)
 
 # Tile outline and row-line band
-set tile_width 20.0
+set tile_width 21.5
 set tile_height 25.0
 set rail_width 1.0
 set row_pitch 0.6
