@@ -6,13 +6,14 @@ Ditcal is a logarithmic pixel column for a SKY130 wide-dynamic-range image senso
    IBIAS 5 uA ─► bias ──► VBK, VBC ──► column_source ──┐ (2 uA into COL)
                    ├────► IREF 1 nA ─────────────┐      │
                    ├────► VREF 0.45 V ─────────┐ │      │
-                   └────► VBN (buffer)         │ │      │
-  photodiode ─► PD[r] ┐                        │ │      │
-  sequencer ─► row    ├─ pixel r (x16, core) ──┴─┴──────┴── COL ─► buffer ─► OUT ─► 2 pF
+                   ├────► VCL (clamp level) ─┐ │ │      │
+                   └────► VBN (buffer)       │ │ │      │
+  photodiode ─► PD[r] ┐                      │ │ │      │
+  sequencer ─► row    ├─ pixel r (x16, core) ┴─┴─┴──────┴── COL ─► buffer ─► OUT ─► 2 pF
   drivers  (7 lines) ─┘
 ```
 
-Each pixel stores on an inversion-mode capacitor the gate voltage at which its subthreshold load ML carries the 1 nA reference with its source at VREF, so every pixel reads VREF at 1 nA whatever ML's threshold. Its lvt PMOS follower sits in its own n-well and reaches the column through a transmission gate. A keep-alive source, the column source's own unit, holds every idle follower at the column current, so row select does not move the charge on the log node.
+Each pixel stores on an inversion-mode capacitor the gate voltage at which its subthreshold load ML carries the 1 nA reference with its source at VREF, so every pixel reads VREF at 1 nA whatever ML's threshold. Its lvt PMOS follower sits in its own n-well and reaches the column through a transmission gate. A switched clamp keeps the log node above VSS in the calibration slot and before the first slot, for light up to 10 uA. A keep-alive source, the column source's own unit, holds every idle follower at the column current, so row select does not move the charge on the log node.
 
 ## Results
 

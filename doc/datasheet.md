@@ -6,10 +6,11 @@ Ditcal is one column of a logarithmic image sensor on SKY130. Its sixteen pixels
    IBIAS 5 uA ─► bias ──► VBK, VBC ──► column_source ──┐ (2 uA into COL)
                    ├────► IREF 1 nA ─────────────┐      │
                    ├────► VREF 0.45 V ─────────┐ │      │
-                   └────► VBN (buffer)         │ │      │
-  photodiode ─► PD[r] ┐                        │ │      │
-  sequencer ─► row    ├─ pixel r (x16, core) ──┴─┴──────┴── COL ─► buffer ─► OUT ─► 2 pF
-  drivers  (6 lines) ─┘
+                   ├────► VCL (clamp level) ─┐ │ │      │
+                   └────► VBN (buffer)       │ │ │      │
+  photodiode ─► PD[r] ┐                      │ │ │      │
+  sequencer ─► row    ├─ pixel r (x16, core) ┴─┴─┴──────┴── COL ─► buffer ─► OUT ─► 2 pF
+  drivers  (7 lines) ─┘
 ```
 
 ## How it works
@@ -19,6 +20,16 @@ Each pixel has a subthreshold NMOS load ML whose source is the log node PD, wher
 An lvt PMOS follower MF in its own n-well reads PD, and a transmission gate puts it onto the column line COL when the row is selected. The cascode column source loads the selected follower with 2 uA. Every idle follower is held at the same current by a keep-alive unit of the column source, so row select does not move the follower's gate charge. A two-stage Miller buffer with an NMOS input pair, in unity gain, drives OUT. The bias block derives VREF, IREF and every bias voltage from one 5 uA bench current.
 
 The sequencer (rtl/sequencer.sv) runs from a 10 MHz clock. It calibrates one row per slot, in stride-7 order so that neighbouring rows never calibrate together, and grants reads of rows that are neither in their slot nor in the guard after it.
+
+### Overload and the log-node clamp
+
+Light far above the range (the sun, a lamp) must not pull a log node below VSS, where SR and SP would turn on from their PD side and drag VREF down for the whole column. Each pixel therefore has a clamp MC from VDD to PD whose gate is driven to VCL while CLAMPB is low and to VSS otherwise. VCL comes from a diode in the bias block that is four times longer than the clamp, so the clamp carries about 16 uA at PD = 0 V at every corner. CLAMPB is low in reset, from reset to the row's first slot, while the stored gate is still 0 V, and in every slot while PD floats. In hold the clamp is off, and only its W 1 junction remains on PD. ML then carries the photocurrent, and the supply switch SV is sized to pass 10 uA at ss_cold.
+
+An overloaded pixel reads beyond the 100 nA level by about 190 to 210 mV at 10 uA (the overload bench on the extracted column, 2026-12-23), every other row reads within 0.13 mV of its read without the overload, and no log node falls below 38 mV. When the light falls again ML pulls the log node up from below, so the pixel reaches its new level with the log node's own time constant, C n kT/q / I, about 0.7 ms at 10 pA and 70 ns at 100 nA (a hand figure from the 200 fF log node, not a simulation). The record of sixteen rows at 1 uA and of one row at 100 uA through reset and the first pass is in doc/overload.md.
+
+### Photodiode
+
+The column reads the photocurrent plus the photodiode's dark current, so a dark current of 2.6 pA moves the 10 pA point by 0.1 decade (log10 of 12.6/10), at any temperature. The column's own diffusions on PD (ML's source, SR, SP and the clamp) already leak about 2 pA at 70 C in the kit's junction model, which every figure at ff_hot includes. For comparison, the kit's pw2nd junction of 154 um2, which gives the assumed capacitance, leaks 19 pA at 70 C, so a photodiode with its area and leakage compresses the dark end by half a decade when hot. Its capacitance is 206 fF at 0 V, 177 fF at 0.3 V, 167 fF at 0.45 V and 159 fF at 0.6 V, the log node's range (ngspice .ac of the kit's junction at tt, 27 C).
 
 ## Ports
 
@@ -56,7 +67,7 @@ A calibration slot starts every 1024 cycles (SLOT_SPACING), so a round of sixtee
 | 685 | CALSB high | PD returns to ML, and the guard begins |
 | 686 | CLAMPB high | the clamp releases PD |
 
-A read raises SEL and lowers SELB on a clock edge, gives the sample strobe 15 cycles later (1.5 us), and ends after 16 cycles, when the next read may start on the same edge.
+A read raises SEL and lowers SELB on a clock edge, gives the sample strobe 15 cycles later (1.5 us), and ends after 16 cycles. No row is selected in the next cycle, and the next read may start on the edge after it, so reads follow each other every 17 cycles (1.7 us). In that idle cycle the column source lifts COL, so the next follower meets the column line from above. A follower that meets COL far below its own level, as after a read of an overloaded pixel, is pulled down with it, and the log load pumps charge into its log node while it recovers. Without the idle cycle a 2.5 nA row read straight after a row at 10 uA kept 1.6 mV of that kick at its sample at ff_hot, and with it 0.13 mV.
 
 A calibration slot lasts 685 cycles. Slots start every SLOT_SPACING cycles in stride-7 order (6, 13, 4, 11, 2, 9, 0, 7, 14, 5, 12, 3, 10, 1, 8, 15), so that neighbouring rows calibrate 7 or 9 slots apart. A read of a row waits during its slot and a guard of GUARD_CYCLES after it, because a dark log node recovers from its slot with a time constant of about 450 us. Reads of other rows go on during a slot. A read is taken on the clock edge where read_req and read_ready are both high, and the host may change read_row until then. If a row's slot falls due while that row is being read, the read finishes, the slot starts, and further reads of the row wait, so reads of one row back to back delay its slot by one read at most.
 
@@ -71,7 +82,7 @@ The sequencer's parameters are given below.
 
 ### Windowed scan
 
-While win_en is high the sequencer reads the rows from win_first to win_last in order and starts again at win_first, one read every 16 cycles with the same timing as a requested read. Where win_first is larger than win_last the window wraps past row 15 (win_first 14 and win_last 1 scan rows 14, 15, 0 and 1), and equal values give a one-row window. A row in its slot or guard is skipped, and the next read goes to the first free row after the last one read, so a row is read again as soon as it is free. The scan starts at win_first when win_en rises. The window inputs are read at every read, and where a change leaves the last row read outside the window, the scan starts again at win_first.
+While win_en is high the sequencer reads the rows from win_first to win_last in order and starts again at win_first, one read every 17 cycles with the same timing as a requested read. Where win_first is larger than win_last the window wraps past row 15 (win_first 14 and win_last 1 scan rows 14, 15, 0 and 1), and equal values give a one-row window. A row in its slot or guard is skipped, and the next read goes to the first free row after the last one read, so a row is read again as soon as it is free. The scan starts at win_first when win_en rises. The window inputs are read at every read, and where a change leaves the last row read outside the window, the scan starts again at win_first.
 
 While win_en is high, read_req is ignored and read_ready and read_grant stay low. A request held through the scan is taken once win_en falls and the running read ends. sample_row names every row sampled, in both modes.
 
@@ -209,13 +220,13 @@ The logic bench measures the continuous scan over one calibration round at SLOT_
 
 | Window rows | Rows | Row rate (kHz) | Window rate (kHz) | Longest gap of one row (us) | Window pause (us) |
 |---|---|---|---|---|---|
-| 1 | 5 | 403.7 | 403.7 | 582.1 | 582.1 |
-| 2 | 9 to 10 | 312.5 | 625.0 | 584.0 | 1.6 |
-| 3 | 14 to 0 | 184.3 | 625.0 | 585.6 | 1.6 |
-| 4 | 2 to 5 | 153.8 | 625.0 | 587.2 | 1.6 |
-| 5 | 11 to 15 | 117.2 | 625.0 | 588.8 | 1.6 |
-| 6 | 13 to 2 | 100.7 | 625.0 | 587.2 | 1.6 |
-| 16 | 0 to 15 | 38.5 | 625.0 | 608.0 | 1.6 |
+| 1 | 5 | 380.0 | 380.0 | 582.1 | 582.1 |
+| 2 | 9 to 10 | 294.0 | 588.6 | 584.8 | 1.7 |
+| 3 | 14 to 0 | 173.7 | 588.2 | 583.1 | 1.7 |
+| 4 | 2 to 5 | 144.7 | 588.4 | 588.2 | 1.7 |
+| 5 | 11 to 15 | 110.4 | 588.8 | 588.2 | 1.7 |
+| 6 | 13 to 2 | 95.2 | 588.1 | 589.9 | 1.7 |
+| 16 | 0 to 15 | 36.0 | 588.4 | 612.0 | 1.7 |
 
 ### Implementation
 

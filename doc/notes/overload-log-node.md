@@ -14,4 +14,6 @@ Each pixel has a clamp MC (nfet W 1, L 0.5) from VDD to PD. Its gate is driven t
 
 A clamp whose gate stays at a fixed level was tried first and dropped. To carry 10 uA at 0 V and leak only 0.15 pA at the 10 pA level (0.62 V), its source-driven current must fall by 7.8 decades over 0.62 V, and the kit's devices give 76 to 83 mV a decade there at 70 C. With a replica-biased lvt device the channel alone leaked 0.1 to 0.5 pA at 0.62 V at 70 C, and a wide clamp's source junction added as much again. Switched off in hold, the clamp's channel does not leak, and only its small junction remains.
 
-The supply switch SV also had to carry an overloaded pixel's current in hold. At W 0.42 it gave about 7 uA at ss_cold, so the overloaded node again fell to -0.53 V and the other rows read 617 mV off. SV is now W 2 (L 1 as before), which carries 26 uA there and leaks 0.35 pA into the 1 nA reference at ff_hot, where the limit is 20 pA.
+The supply switch SV also had to carry an overloaded pixel's current in hold. At W 0.42, L 1 it gave about 7 uA at ss_cold, so the overloaded node again fell to -0.53 V and the other rows read 617 mV off (overload bench, core schematic). W 2, L 1 carried it but did not fit the tile's switch row, so SV is now W 0.55, L 0.5, which passes about 15 uA at ss_cold with 0.8 V across it and leaks 0.08 pA into the 1 nA reference at ff_hot (pixel_cal, schematic), where the limit is 20 pA.
+
+The clamp's feed was first 5 uA into a diode of L 2. When the keep-alive unit became one finger of L 7, the feed became two of those units (4 uA), and the diode was lengthened to L 3, which keeps the clamp's current at 0 V between 15.9 and 17.4 uA over the corners and crossings (operating points of the diode and the clamp alone).
