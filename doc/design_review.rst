@@ -258,3 +258,53 @@ Findings of the model
      - With its log law fitted on the extracted core, the model followed every change of the pixel, so a gate store entered at a tenth of its width in the pixel schematic still agreed with the extracted column within 1.1 mV. The model row could not catch a schematic that no longer matched the layout (doc/notes, column model against the column).
      - The pixel block runs sixteen schematic pixels with estimated wire loads, the follower and buffer come from the extracted core, and the column is extracted. The planted fault tests/faults/gate_store_width.patch enters CG 1 um wide.
      - model bench (``signoff run signoff/ditcal.toml`` in CI): 2.21, 1.78 and 3.66 mV at tt, ss_cold and ff_hot (limit 5), mostly an offset by which the extracted log node sits above the schematic's. The planted fault gives 65 mV at tt (``signoff sim`` on a patched copy), and the same run's faults check finds the row failed with it.
+
+Findings of the review of the built column
+------------------------------------------
+
+The column with its drawn core was run by reviewers with cases that the project had not run (W1 to W9). The rows below give the fixes for W1 to W6 and W9 and the runs that cover them. Their figures come from ``bash .ci/run`` on a clean clone on 2026-12-23 (``signoff run signoff/ditcal.toml`` and ``signoff run signoff/core.toml``, both SIGNOFF PASS), with the core simulated from its Magic extraction and the buffer and bias block from their schematics. W7 and W8 concern columns in an array and the model, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run and result
+   * - W1
+     - high
+     - One pixel at 10 uA sat below VSS in reset, before its first slot and after it. SR and SP turned on from their PD side and held VREF below 0 V until that row's slot, so every row calibrated before it read 601 to 677 mV off at tt.
+     - A clamp MC in each pixel from VDD to PD, switched on by the new row line CLAMPB in reset, until the row's first join and in every slot, with its gate at VCL from a replica diode in the bias block (doc/notes, log node below VSS under overload and in the slot). SV widened to W 0.55, L 0.5 to carry 10 uA in hold at ss_cold. One idle cycle after every read, so the row read after an overloaded one meets COL from above (doc/notes, read after an overloaded row).
+     - overload bench: other rows within 0.05 to 0.123 mV of their reads without the overload (row overload_shift, limit 0.5), the overloaded row 190.5 to 206.3 mV beyond the 100 nA row (overload_level), lowest log node 39.5 to 61.0 mV with 10 uA (pd_floor_overload). Records of sixteen rows at 1 uA and one row at 100 uA: doc/overload.md (``make overload-record``).
+   * - W2
+     - high
+     - In every slot a log node above about 1 nA floated below VSS (-0.32 V at 100 nA at ff_hot) for about 68 us, where on silicon its photodiode injects into the substrate beside the stored gates.
+     - The same clamp holds PD in the slot. An n-well collector at VDD lies between the PD diffusions and those of G, D and IREF in every tile.
+     - overload bench: lowest log node through reset, slots and reads 263.7 to 282.4 mV with the brightest row at 100 nA (pd_floor). clamp_leak bench: the clamp moves a 10 pA log node by 0.386 and 0.388 mV at ss, 1.7 V and ff, 1.9 V, 70 C (row clamp_leak, limit 0.5, schematic pixel). Core DRC and LVS clean with the collector.
+   * - W3
+     - high
+     - A mismatch sample at ss_cold with another seed read 1.088% of swing, row 0 7.3 mV low, because the first slot came before the IREF line had charged.
+     - The sequencer waits STARTUP_CYCLES (4000) after reset release before its first slot, sized with 200 fF on IREF and VREF at ss_cold (doc/notes, first slot before the IREF line has charged). Every column bench and the model bench start their first slot where the sequencer does. The spread bench calibrates twice and prints the largest change of a stored gate between the passes.
+     - spread bench, 4 samples at every corner: first_pass 0.10 to 0.277 mV (limit 0.5), spread 0.336 to 0.756%. Seeds 5 to 12 at ss_cold: doc/first-pass.md (``make first-pass``). Logic bench: no slot line moves during the wait.
+   * - W4
+     - high
+     - Settling, signed off at 0.025% on nominal devices, was 0.121 to 0.214% of swing with mismatch, worst on steps onto 1 nA rows, because the keep-alive unit and the column source differed by about 2.6% sigma. source_match compared two nominal stacks.
+     - The keep-alive unit, the column source's main device and every VBK copy are one finger of W 4, L 7 (doc/notes, settling with mismatch). source_match is a per-sample figure. MF's comment gives its moderate inversion (gm/Id 16.2 /V at tt).
+     - settling bench with 4 mismatch samples at every corner: 0.073 to 0.112% (row settling_mismatch, limit 0.2; the 0.1% design target is missed by sample 1 at tt). source_match, 4 samples at every corner: 0.14 to 0.80% (limit 2).
+   * - W5
+     - medium
+     - Conformity at ss, 1.7 V, 70 C was 2.25% of swing, the worst legal corner found.
+     - A row of the column's configuration.
+     - conformity bench at ss, 1.7 V, 70 C: 2.07% (row conformity_ss_1v7_70, limit 3).
+   * - W6
+     - medium
+     - The coupling rows took only a pixel's own row lines, and CALG coupled 80 aF to PD with no row.
+     - The coupling bench takes the worst over every row's lines of each kind, with rows for CALG, CALD and CLAMPB to G and to PD.
+     - coupling bench on the extracted core: CALG to G 0.0199 fF, CALD to G 0.0042 fF, CALG to PD 0.0020 fF, CLAMPB to PD 0.0045 fF, the rest 0.0138 fF or less (limit 0.05 each). A test case puts the worst capacitor on another row's line.
+   * - W9
+     - low
+     - Pixel 15 sat about 1 mV below pixel 0 on VDD, the VBC diode was one finger of W 8 against cascode units of two W 4 fingers, the datasheet gave neither the photodiode's dark current nor its capacitance, and the core picture showed only its lower end.
+     - A 3 um met4 VDD strap over the met1 rail (doc/notes, VDD rail drop). The VBC diode is two fingers of W 4. The datasheet gives the dark current and capacitance. doc/img/core.png shows the whole core and doc/img/tile.png one tile.
+     - ``make vdd-drop`` on the drawn core: pixel 15 0.087 mV below pixel 0 with typical and 0.115 mV with high sheet resistance (target 0.2).

@@ -27,12 +27,14 @@ SOURCES = {
     "buffer_ac": "schematic",
     "buffer_dc": "schematic",
     "bias_dc": "schematic",
-    "source_match": "schematic",
+    "source_match": "schematic, mismatch",
     "pixel_cal": "schematic",
     "guard": "schematic",
     "logic": "RTL in Icarus",
     "flow": "routed sequencer",
     "coupling": "extracted core",
+    "overload": "extracted core",
+    "clamp_leak": "schematic pixel",
 }
 CORE_SOURCES = {"droop": "extracted core"}
 
