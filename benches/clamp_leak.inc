@@ -1,10 +1,11 @@
 * Two pixels at 10 pA, one without its clamp, each with its own bias block
 
 * Slots and read
-* Both pixels are calibrated together, after the reference lines have settled
-* from reset, then their log nodes settle for 6 ms, about eight time constants
-* at 10 pA, before the read.
-.param tcyc=100n tslot=400u tread=6.4m
+* Both pixels are calibrated together where the sequencer puts the first slot,
+* after the reference lines have settled from reset, then their log nodes
+* settle for 6 ms, about eight time constants at 10 pA, before the read.
+.param treset=15u startup=4000
+.param tcyc=100n tslot={treset+(startup+3)*tcyc} tread={tslot+6m}
 .csparam tread={tread}
 
 * Supply ramp and bias currents

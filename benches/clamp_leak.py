@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import MeasureError, read_table
+from measure import MeasureError, read_table, subcircuit_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -15,31 +15,10 @@ CLAMP = "XMC"
 
 def bare_copy(netlist):
     """Return the pixel subcircuit as pixel_bare, without its clamp device."""
-    lines = netlist.splitlines()
-    starts = [number for number, line in enumerate(lines) if line.split()[:2] == [".subckt", "pixel"]]
-    if len(starts) != 1:
-        raise MeasureError(f"expected one pixel subcircuit, found {len(starts)}")
-    start = starts[0]
-    ends = [number for number in range(start, len(lines)) if lines[number].strip().lower().startswith(".ends")]
-    if not ends:
-        raise MeasureError("pixel subcircuit has no .ends")
-    body = lines[start:ends[0] + 1]
-
-    # Drop the clamp with its continuation lines
-    kept = []
-    dropping = False
-    found = 0
-    for line in body:
-        if line.startswith("+"):
-            if not dropping:
-                kept.append(line)
-            continue
-        dropping = line.split()[:1] == [CLAMP]
-        found += dropping
-        if not dropping:
-            kept.append(line)
-    if found != 1:
-        raise MeasureError(f"expected one {CLAMP} in the pixel, found {found}")
+    lines = subcircuit_lines(netlist, "pixel")
+    kept = [line for line in lines if line.split()[:1] != [CLAMP]]
+    if len(lines) - len(kept) != 1:
+        raise MeasureError(f"expected one {CLAMP} in the pixel, found {len(lines) - len(kept)}")
     kept[0] = kept[0].replace(".subckt pixel ", ".subckt pixel_bare ", 1)
     return "\n".join(kept) + "\n"
 

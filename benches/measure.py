@@ -68,6 +68,25 @@ def read_columns(path, width, meaning, least):
     return np.array(rows)
 
 
+def subcircuit_lines(netlist, name):
+    """Lines of one subcircuit of a netlist, with continuation lines joined."""
+    lines = netlist.splitlines()
+    starts = [number for number, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise MeasureError(f"expected one {name} subcircuit, found {len(starts)}")
+    start = starts[0]
+    ends = [number for number in range(start, len(lines)) if lines[number].strip().lower().startswith(".ends")]
+    if not ends:
+        raise MeasureError(f"{name} subcircuit has no .ends")
+    joined = []
+    for line in lines[start:ends[0] + 1]:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
 def cpu_seconds(path):
     """Add up ngspice's analysis times in its log, one line for each run."""
     if not os.path.isfile(path):

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from buffer_ac import MeasureError, measure
+from measure import subcircuit_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -19,25 +20,7 @@ PROBE_NODE = "XPROBE"
 
 def probe_copy(netlist):
     """Return the bias subcircuit as bias_probe, with the shunt gate on its own node."""
-    lines = netlist.splitlines()
-    starts = [number for number, line in enumerate(lines)
-              if line.split()[:2] == [".subckt", "bias"]]
-    if len(starts) != 1:
-        raise MeasureError(f"expected one bias subcircuit, found {len(starts)}")
-    start = starts[0]
-    ends = [number for number in range(start, len(lines))
-            if lines[number].strip().lower().startswith(".ends")]
-    if not ends:
-        raise MeasureError("bias subcircuit has no .ends")
-    body = lines[start:ends[0] + 1]
-
-    # Join continuation lines, so the shunt's terminals are on one line
-    joined = []
-    for line in body:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
+    joined = subcircuit_lines(netlist, "bias")
 
     # Move the shunt gate to the probe node
     shunts = [number for number, line in enumerate(joined) if line.split()[:1] == [SHUNT]]
