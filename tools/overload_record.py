@@ -32,11 +32,14 @@ def run_case(out, name, at, cores):
 
 def read_run(folder):
     """Reads and lowest log nodes of both columns in one run folder."""
-    reads = read_table(folder / "overload.dat", ["row", "overload_current_a", "out_v", "overload_out_v"])
+    reads = read_table(folder / "overload.dat", ["row", "current_a", "overload_current_a", "out_v", "overload_out_v"])
     lows = read_table(folder / "overload_pd.dat", ["column", "row", "pd_min_v"])
     second = reads["overload_out_v"]
     over = lows["column"] == 1
+    same = reads["overload_current_a"] == reads["current_a"]
+    shift = 1000 * abs(second - reads["out_v"])[same].max() if same.any() else None
     return {
+        "shift_mv": shift,
         "low_mv": 1000 * lows["pd_min_v"][over].min(),
         "low_row": int(lows["row"][over][lows["pd_min_v"][over].argmin()]),
         "spread_mv": 1000 * (second.max() - second.min()),
@@ -61,9 +64,9 @@ def write_doc(out, doc):
         "Each run is the overload bench's deck with its second column lit as the case says, from power-up "
         "through reset, one calibration pass and a read of every row, beside a column at the conformity light.",
         "",
-        "| Case | Corner | Lowest log node (mV) | Its row | Reads of the second column (V) | "
-        "Spread of its reads (mV) | 100 nA read of the plain column (V) |",
-        "|---|---|---|---|---|---|---|",
+        "| Case | Corner | Lowest log node (mV) | Its row | Largest shift of a row lit as in the plain column (mV) | "
+        "Reads of the second column (V) | Spread of its reads (mV) | 100 nA read of the plain column (V) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for name, description, at in CASES:
         for corner in CORNERS:
@@ -71,18 +74,20 @@ def write_doc(out, doc):
             try:
                 figures = read_run(folder)
             except MeasureError as error:
-                lines.append(f"| {description} | {corner} | no result: {error} | | | | |")
+                lines.append(f"| {description} | {corner} | no result: {error} | | | | | |")
                 continue
+            shift = "" if figures["shift_mv"] is None else f"{figures['shift_mv']:.2f}"
             lines.append(
-                f"| {description} | {corner} | {figures['low_mv']:.1f} | {figures['low_row']} | "
+                f"| {description} | {corner} | {figures['low_mv']:.1f} | {figures['low_row']} | {shift} | "
                 f"{figures['lowest_read_v']:.4f} to {figures['highest_read_v']:.4f} | "
                 f"{figures['spread_mv']:.2f} | {figures['bright_v']:.4f} |")
     lines += [
         "",
-        "With one row at 100 uA the spread column shows how far that row reads beyond the others, which keep "
-        "their conformity levels. With every row at one level it shows how closely sixteen pixels calibrated "
-        "through power-up agree, and every read must lie at or beyond the plain column's 100 nA read where "
-        "the level is above the range.",
+        "With every row at one level the spread shows how closely sixteen pixels calibrated through power-up "
+        "agree, and at 1 uA every read lies beyond the plain column's 100 nA read. The clamp carries about 16 uA "
+        "at 0 V, so a row at 100 uA takes its log node below VSS, where SR and SP conduct from their PD side and "
+        "pull VREF down, and every other row then reads far off. The column holds light up to 10 uA, which the "
+        "overload bench checks in CI at every corner.",
         "",
     ]
     Path(doc).write_text("\n".join(lines))
