@@ -25,25 +25,25 @@ The figures below are from the run of 2026-12-23. The core (sixteen pixels and t
 | buffer | buffer_ac.ugf_mhz | 11.78 | 11.4 | 13.32 | 9.879 |
 | buffer | buffer_dc.range_error_mv (review: at most 0.5) | 0.3036 | 0.1869 | 0.3272 | 0.1254 |
 | buffer | buffer_dc.offset_mv | -0.1804 | -0.3125 | -0.2379 | -0.2491 |
-| bias | bias_dc.vref_v | 0.4745 | 0.4271 | 0.3876 | 0.5256 |
-| bias | bias_dc.vref_rout_ohm (review: at most 3000) | 654.8 | 785.6 | 556.1 | 1177 |
+| bias | bias_dc.vref_v | 0.4685 | 0.421 | 0.3823 | 0.5184 |
+| bias | bias_dc.vref_rout_ohm (review: at most 3000) | 650.6 | 783.5 | 561.8 | 1152 |
 | bias | bias_dc.iref_na | 1.259 | 0.9688 | 1.243 | 0.9757 |
-| bias | vref_loop.phase_margin_deg | 72.55 | 68.94 | 68.79 | 72.86 |
-| bias | vref_loop.unity_gain_mhz | 12.02 | 14.26 | 14.54 | 11.73 |
-| bias | vref_step.peak_mv | 19.68 | 32.1 | 10.19 | 39.48 |
-| bias | vref_step.overshoot_mv | 3.987 | 5.401 | 2.444 | 4.304 |
+| bias | vref_loop.phase_margin_deg | 71.64 | 68.05 | 67.94 | 71.91 |
+| bias | vref_loop.unity_gain_mhz | 11.87 | 14.04 | 14.28 | 11.6 |
+| bias | vref_step.peak_mv | 22.27 | 39.11 | 15.23 | 46.71 |
+| bias | vref_step.overshoot_mv | 3.985 | 5.714 | 3.144 | 3.896 |
 | bias | vref_step.ringing_count | 1 | 1 | 1 | 1 |
-| bias | vref_step.settle_us | 0.0594 | 0.0722 | 0.0373 | 0.1262 |
-| column source | source_match.match_error_pct (review: at most 2) | 6.17e-07 | 0.0001947 | 5.508e-07 | 0.0001919 |
-| column source | source_match.vdsat_main_mv | 72.66 | 85.62 | 72.3 | 85.95 |
-| column source | source_match.vdsat_cascode_mv | 74.12 | 85.94 | 74.19 | 85.94 |
-| pixel | pixel_cal.sv_leak_pa (review: at most 20) | 0.001108 | 0.06866 | 0.0009189 | 0.06905 |
-| column | conformity.conformity_pct | 1.341 | 1.507 | 1.065 | 1.57 |
-| column | conformity.swing_mv | 248.5 | 302.1 | 243.7 | 300.7 |
-| column | conformity.slope_mv_dec | 61.8 | 75.75 | 60.61 | 75.41 |
-| column | conformity.main_vsd_mv | 137.9 | 168.4 | 136.4 | 169.7 |
-| column | conformity.cascode_vsd_mv | 534.6 | 626.6 | 423.4 | 727.6 |
-| column | headroom_mv (drop less saturation voltage) | 65.27 | 82.75 | 64.06 | 83.74 |
+| bias | vref_step.settle_us | 0.05361 | 0.103 | 0.03571 | 0.1904 |
+| column source | source_match.match_error_pct (review: at most 2) | 8.698e-07 | 0.0002087 | 7.9e-07 | 0.0002051 |
+| column source | source_match.vdsat_main_mv | 263.7 | 301.3 | 261.1 | 303.7 |
+| column source | source_match.vdsat_cascode_mv | 74.86 | 86.87 | 75.44 | 86.84 |
+| pixel | pixel_cal.sv_leak_pa (review: at most 20) | 0.00104 | 0.08335 | 0.0009186 | 0.08367 |
+| column | conformity.conformity_pct | 1.293 | 1.558 | 1.072 | 1.623 |
+| column | conformity.swing_mv | 248.9 | 302.5 | 244.2 | 301.2 |
+| column | conformity.slope_mv_dec | 61.91 | 75.92 | 60.69 | 75.61 |
+| column | conformity.main_vsd_mv | 334.8 | 398 | 330.3 | 401.6 |
+| column | conformity.cascode_vsd_mv | 344.1 | 403.8 | 235.3 | 503.1 |
+| column | headroom_mv (drop less saturation voltage) | 71.03 | 96.68 | 69.19 | 97.85 |
 
 ## Rows
 
@@ -51,16 +51,16 @@ Each row of the configuration whose figure these benches print, as `signoff sim`
 
 | Row | Limit | ss_1v9_0c | ff_1v7_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| conformity | at most 3 % of swing | 1.34094 | 1.50672 | 1.06512 | 1.5698 |
-| buffer_pm | at least 55 deg | 78.92 | 64.31 | 66.51 | 76.46 |
-| swing | at least 200 mV | 248.52 | 302.155 | 243.673 | 300.732 |
+| conformity | at most 3 % of swing | 1.29345 | 1.5579 | 1.07184 | 1.62256 |
+| buffer_pm | at least 55 deg | 78.9241 | 64.3116 | 66.5109 | 76.4616 |
+| swing | at least 200 mV | 248.865 | 302.469 | 244.232 | 301.157 |
 | buffer_range | at most 0.5 mV | 0.3036114 | 0.1868812 | 0.3272145 | 0.1253997 |
-| vref_rout | at most 3000 Ohm | 654.8103 | 785.6531 | 556.1097 | 1177.239 |
-| source_match | at most 2 % | 6.169615e-07 | 0.0001946783 | 5.508473e-07 | 0.0001919405 |
-| sv_leak | at most 20 pA | 0.001107634 | 0.06865605 | 0.0009189078 | 0.06904609 |
-| vref_pm | at least 60 deg | 72.55 | 68.94 | 68.79 | 72.86 |
-| vref_settle | at most 1 us | 0.0594 | 0.0722 | 0.0373 | 0.1262 |
-| conformity_ss_1v9 | at most 3 % of swing | 1.34094 | 1.50672 | 1.1961 | 1.5698 |
+| vref_rout | at most 3000 Ohm | 650.6022 | 783.4851 | 561.7612 | 1152.299 |
+| sv_leak | at most 20 pA | 0.001039775 | 0.08334674 | 0.0009185736 | 0.0836675 |
+| vref_pm | at least 60 deg | 71.64 | 68.05 | 67.94 | 71.91 |
+| vref_settle | at most 1 us | 0.0536109 | 0.103008 | 0.03571 | 0.19043 |
+| conformity_ss_1v9 | at most 3 % of swing | 1.29345 | 1.5579 | 1.12733 | 1.62256 |
+| conformity_ss_1v7_70 | at most 3 % of swing | 1.72857 | 1.5579 | 2.14283 | 1.62256 |
 
 ## Misses
 
