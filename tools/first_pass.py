@@ -6,6 +6,7 @@ import datetime
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,12 +84,21 @@ def number(value, digits):
     return "no figure" if value is None else f"{value:.{digits}f}"
 
 
+def core_source(config):
+    """Whether the configuration simulates the core from its layout."""
+    with open(ROOT / config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    drawn = any(cell.get("name") == "core" and "layout" in cell for cell in cells)
+    return "extracted" if drawn else "schematic"
+
+
 def write_doc(path, samples, corner, seeds, config, date):
     """Write the results page."""
-    netlists = sorted({sample["netlist"] for sample in samples if sample["netlist"]})
-    source = " and ".join(netlists) if netlists else "no"
-    core = {"schematic": "the core's schematic", "extracted": "the extracted core"}
-    source_words = " and ".join(core.get(name, name) for name in netlists) or "no netlist, because no sample ran"
+    ran = any(sample["netlist"] for sample in samples)
+    source = core_source(config) if ran else "no"
+    core = {"schematic": "the core's schematic",
+            "extracted": "the extracted core, with the buffer and bias block from their schematics"}
+    source_words = core[source] if ran else "no netlist, because no sample ran"
     met = [sample for sample in samples if sample["result"] == "met"]
     lines = [
         "# First calibration pass",
