@@ -287,7 +287,7 @@ The column with its drawn core was run by reviewers with cases that the project 
      - high
      - A mismatch sample at ss_cold with another seed read 1.088% of swing, row 0 7.3 mV low, because the first slot came before the IREF line had charged.
      - The sequencer waits STARTUP_CYCLES (4000) after reset release before its first slot, sized with 200 fF on IREF and VREF at ss_cold (doc/notes, first slot before the IREF line has charged). Every column bench and the model bench start their first slot where the sequencer does. The spread bench calibrates twice and prints the largest change of a stored gate between the passes.
-     - spread bench, 4 samples at every corner: first_pass 0.10 to 0.277 mV (limit 0.5), spread 0.336 to 0.756%. Seeds 5 to 12 at ss_cold: doc/first-pass.md (``make first-pass``). Logic bench: no slot line moves during the wait.
+     - spread bench, 4 samples at every corner: first_pass 0.10 to 0.277 mV (limit 0.5), spread 0.336 to 0.756%. Seeds 5 to 12 at ss_cold, 16 samples on the extracted core: every sample met, spread at most 0.865% and first-pass change at most 0.266 mV (doc/first-pass.md, ``make first-pass``). Logic bench: no slot line moves during the wait.
    * - W4
      - high
      - Settling, signed off at 0.025% on nominal devices, was 0.121 to 0.214% of swing with mismatch, worst on steps onto 1 nA rows, because the keep-alive unit and the column source differed by about 2.6% sigma. source_match compared two nominal stacks.

@@ -25,7 +25,7 @@ The sequencer (rtl/sequencer.sv) runs from a 10 MHz clock. It calibrates one row
 
 Light far above the range (the sun, a lamp) must not pull a log node below VSS, where SR and SP would turn on from their PD side and drag VREF down for the whole column. Each pixel therefore has a clamp MC from VDD to PD whose gate is driven to VCL while CLAMPB is low and to VSS otherwise. VCL comes from a diode in the bias block that is four times longer than the clamp, so the clamp carries about 16 uA at PD = 0 V at every corner. CLAMPB is low in reset, from reset to the row's first slot, while the stored gate is still 0 V, and in every slot while PD floats. In hold the clamp is off, and only its W 1 junction remains on PD. ML then carries the photocurrent, and the supply switch SV is sized to pass 10 uA at ss_cold.
 
-An overloaded pixel reads beyond the 100 nA level by about 190 to 210 mV at 10 uA (the overload bench on the extracted column, 2026-12-23), every other row reads within 0.13 mV of its read without the overload, and no log node falls below 38 mV. When the light falls again ML pulls the log node up from below, so the pixel reaches its new level with the log node's own time constant, C n kT/q / I, about 0.7 ms at 10 pA and 70 ns at 100 nA (a hand figure from the 200 fF log node, not a simulation). Sixteen rows at 1 uA through reset and the first pass read within 0.25 mV of each other and beyond the 100 nA level (doc/overload.md). The overload bench holds one row at 10 uA at every corner, and sixteen rows at 10 uA have not been run. Above the clamp's current, about 16 uA at 0 V, the log node falls below VSS again: with one row at 100 uA every other row reads 0.3 to 0.76 V off, so light that strong must be kept off the column.
+An overloaded pixel reads beyond the 100 nA level by about 190 to 210 mV at 10 uA (the overload bench on the extracted column, 2026-12-23), every other row reads within 0.13 mV of its read without the overload, and no log node falls below 39 mV. When the light falls again ML pulls the log node up from below, so the pixel reaches its new level with the log node's own time constant, C n kT/q / I, about 0.7 ms at 10 pA and 70 ns at 100 nA (a hand figure from the 200 fF log node, not a simulation). Sixteen rows at 1 uA through reset and the first pass read within 0.25 mV of each other and beyond the 100 nA level (doc/overload.md). The overload bench holds one row at 10 uA at every corner, and sixteen rows at 10 uA have not been run. Above the clamp's current, about 16 uA at 0 V, the log node falls below VSS again: with one row at 100 uA every other row reads 0.3 to 0.76 V off, so light that strong must be kept off the column.
 
 ### Photodiode
 
