@@ -70,7 +70,8 @@ You need the tools of the `chip` machine: ngspice 45, xschem, Magic, Icarus Veri
 | `make logic` | runs the sequencer's bench around the column model and its reset test in Icarus (about 35 s) |
 | `make schedule` | runs the sequencer with the model at slot spacings from 768 to 4096, outside CI, and writes doc/schedule.md |
 | `make flow` | takes the sequencer through the kit's OpenROAD flow and prints its setup slack, hold slack and route violations (about 3.5 minutes) |
-| `make first-pass` | runs the spread bench at ss_cold for seeds 5 to 12, outside CI, and writes every sample's spread and first-pass gate change into doc/first-pass.md (about 11 minutes). `FIRST_PASS_CONFIG=` names another configuration |
+| `make first-pass` | runs the spread bench at ss_cold for seeds 5 to 12, outside CI, and writes every sample's spread and first-pass gate change into doc/first-pass.md (about 30 minutes on the extracted core). `FIRST_PASS_CONFIG=` names another configuration |
+| `make overload-record` | runs the overload bench with one row at 100 uA, every row at 1 uA and every row at 100 nA at the three corners, outside CI, and writes doc/overload.md (about 10 minutes) |
 | `signoff sim signoff/ditcal.toml startup --corner ss_cold` | prints the first slot's stored gate against its start time with the largest IREF and VREF loads, which sizes the sequencer's start-up wait |
 | `make frame` | runs a frame of 64 columns through the model for its fixed-pattern noise, outside CI, and writes doc/frame.md (about 6 minutes) |
 | `make datasheet` | rewrites the datasheet's results table from the sign-off runs in build/signoff |
@@ -98,6 +99,7 @@ CI (`.ci/run`) installs the Python packages, checks that the tools are there, pr
 | model/model_tb.sv, model/frame_tb.sv | the model on the model bench's schedule, and a frame of columns behind one sequencer |
 | benches/model.py | the model bench: block simulations, the fit, the model in Icarus and the column |
 | tools/frame.py, tools/schedule.py | frame statistics and the slot spacing sweep from the model |
+| tools/overload_record.py, doc/overload.md | the overload and power-up records |
 | tools/first_pass.py, doc/first-pass.md | the spread bench over mismatch seeds at ss_cold, and its samples |
 | tools/datasheet.py | the datasheet's results table, from the sign-off runs |
 | doc/datasheet.md | the user guide: ports, timing, results at every corner, model, sequencer, curves and noise |
