@@ -15,27 +15,28 @@ T {Metal strap from the diode to the VBN port} 140 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 200 -100 0 0 {name=RS W=1 L=1 model=res_generic_m1 mult=1}
 C {devices/lab_pin.sym} 200 -130 0 1 {name=l5 lab=IBIAS}
 C {devices/lab_pin.sym} 200 -70 0 1 {name=l6 lab=VBN}
-T {Sinks 2 uA from the VBK diode stack} 340 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MNK L=2 W=2.22 nf=1 mult=1 ad=0.6438 as=0.6438 pd=5.02 ps=5.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Sinks 8 uA from the VBK diode stack, four of MNC} 340 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MNK L=2 W=2.22 nf=1 mult=4 ad=0.6438 as=0.6438 pd=5.02 ps=5.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l7 lab=VBK}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l8 lab=VBN}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l10 lab=VSS}
-T {Switch replica} 540 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=PSK L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Switch replicas, one for each unit} 540 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=PSK L=0.15 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l13 lab=TK}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l14 lab=VDD}
-T {VBK diode, the column source's main unit,
-one finger of W 4 L 7 like the drawn copies} 740 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=PMK L=7 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {VBK diode, four of the column source's main unit at
+2 uA each. Four times the gm of one unit clears the charge
+that the selected pixel's unit drains into VBK at select} 740 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=PMK L=7 W=4 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l15 lab=TK}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l16 lab=VBK}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l17 lab=MK}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l18 lab=VDD}
-T {Cascode unit} 940 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=PCK L=0.5 W=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Cascode units} 940 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=PCK L=0.5 W=4 nf=1 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l19 lab=MK}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l20 lab=VBC}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l21 lab=VBK}

@@ -45,3 +45,5 @@ Note that the design target of 0.1%, half the limit, holds for these four sample
 The higher Vdsat needs more room under VDD. The column source now takes about 0.45 V under VDD to keep 50 mV on both devices, where it took 0.30 V. On the schematic column at ss_cold, COL tops at 1.178 V, 522 mV under VDD, and the smaller drop less Vdsat is 69 mV (main device), against 64 mV before. It is 82 mV at tt and 99 mV at ff_hot. VBK sits 0.34 V lower, so MNK's drain does too, and the units carry about 3% less (1.95 uA at tt). The supply current at tt falls from 103.2 uA to 102.0 uA, and VREF from 0.452 V to 0.446 V, because its 4 uA injection comes from the same units.
 
 The drawn core must follow. MK in every tile and PM in the column source become one finger of W 4 L 7, and their cascodes stay two fingers of W 4 L 0.5.
+
+On the extracted core the four samples read 0.073% to 0.112% of swing, above the design target in samples 1 and 2 at tt and ss_cold and in sample 1 at ff_hot. The charge that the selected pixel's unit drains into VBK at select moved every unit's current until the VBK diode, a single unit at 2 uA, had cleared it. The VBK diode is now four of the unit at 8 uA, with nothing changed in the core, and the worst of the four samples on the extracted core is 0.083% of swing (ss_cold, sample 1). Keep-alive charge on VBK gives the cause, the runs and the cost in supply current.
