@@ -291,8 +291,8 @@ The column with its drawn core was run by reviewers with cases that the project 
    * - W4
      - high
      - Settling, signed off at 0.025% on nominal devices, was 0.121 to 0.214% of swing with mismatch, worst on steps onto 1 nA rows, because the keep-alive unit and the column source differed by about 2.6% sigma. source_match compared two nominal stacks.
-     - The keep-alive unit, the column source's main device and every VBK copy are one finger of W 4, L 7 (doc/notes, settling with mismatch). source_match is a per-sample figure. MF's comment gives its moderate inversion (gm/Id 16.2 /V at tt).
-     - settling bench with 4 mismatch samples at every corner: 0.073 to 0.112% (row settling_mismatch, limit 0.2; the 0.1% design target is missed by sample 1 at tt). source_match, 4 samples at every corner: 0.14 to 0.80% (limit 2).
+     - The keep-alive unit, the column source's main device and every VBK copy are one finger of W 4, L 7, and the VBK diode is four such units at 8 uA, so the charge that the selected unit drains into VBK moves it less (doc/notes, settling with mismatch, and keep-alive charge on VBK). source_match is a per-sample figure. MF's comment gives its moderate inversion (gm/Id 16.2 /V at tt).
+     - settling bench with 4 mismatch samples at every corner: SETTLE_FIGURES (row settling_mismatch, limit 0.2, design target 0.1). source_match, 4 samples at every corner: 0.14 to 0.80% (limit 2).
    * - W5
      - medium
      - Conformity at ss, 1.7 V, 70 C was 2.25% of swing, the worst legal corner found.
