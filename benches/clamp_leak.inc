@@ -7,6 +7,7 @@
 .param treset=15u startup=4000
 .param tcyc=100n tslot={treset+(startup+3)*tcyc} tread={tslot+6m}
 .csparam tread={tread}
+.csparam tstop={tread+20u}
 
 * Supply ramp and bias currents
 vdd VDD 0 pwl(0 0 10u {vdd})
@@ -49,7 +50,7 @@ xrow SEL SELB CALG CALD CALS CALSB CLAMPB rowlines tcal={tslot}
 .control
 set num_threads=1
 save v(PD) v(PDB)
-tran 10u $&tread 0 20u
+tran 10u $&tstop 0 20u
 rusage time
 meas tran clamped find v(PD) at=$&tread
 meas tran bare find v(PDB) at=$&tread
