@@ -277,7 +277,7 @@ The column with its drawn core was run by reviewers with cases that the project 
      - high
      - One pixel at 10 uA sat below VSS in reset, before its first slot and after it. SR and SP turned on from their PD side and held VREF below 0 V until that row's slot, so every row calibrated before it read 601 to 677 mV off at tt.
      - A clamp MC in each pixel from VDD to PD, switched on by the new row line CLAMPB in reset, until the row's first join and in every slot, with its gate at VCL from a replica diode in the bias block (doc/notes, log node below VSS under overload and in the slot). SV widened to W 0.55, L 0.5 to carry 10 uA in hold at ss_cold. One idle cycle after every read, so the row read after an overloaded one meets COL from above (doc/notes, read after an overloaded row).
-     - overload bench: other rows within 0.05 to 0.123 mV of their reads without the overload (row overload_shift, limit 0.5), the overloaded row 190.5 to 206.3 mV beyond the 100 nA row (overload_level), lowest log node 39.5 to 61.0 mV with 10 uA (pd_floor_overload). Records of sixteen rows at 1 uA and one row at 100 uA: doc/overload.md (``make overload-record``).
+     - overload bench: other rows within 0.05 to 0.127 mV of their reads without the overload (row overload_shift, limit 0.5), the overloaded row 190.5 to 206.3 mV beyond the 100 nA row (overload_level), lowest log node 39.5 to 61.0 mV with 10 uA (pd_floor_overload). Records of sixteen rows at 1 uA and one row at 100 uA: doc/overload.md (``make overload-record``).
    * - W2
      - high
      - In every slot a log node above about 1 nA floated below VSS (-0.32 V at 100 nA at ff_hot) for about 68 us, where on silicon its photodiode injects into the substrate beside the stored gates.
@@ -287,17 +287,17 @@ The column with its drawn core was run by reviewers with cases that the project 
      - high
      - A mismatch sample at ss_cold with another seed read 1.088% of swing, row 0 7.3 mV low, because the first slot came before the IREF line had charged.
      - The sequencer waits STARTUP_CYCLES (4000) after reset release before its first slot, sized with 200 fF on IREF and VREF at ss_cold (doc/notes, first slot before the IREF line has charged). Every column bench and the model bench start their first slot where the sequencer does. The spread bench calibrates twice and prints the largest change of a stored gate between the passes.
-     - spread bench, 4 samples at every corner: first_pass 0.10 to 0.277 mV (limit 0.5), spread 0.336 to 0.756%. Seeds 5 to 12 at ss_cold, 16 samples on the extracted core: every sample met, spread at most 0.865% and first-pass change at most 0.266 mV (doc/first-pass.md, ``make first-pass``). Logic bench: no slot line moves during the wait.
+     - spread bench, 4 samples at every corner: first_pass 0.105 to 0.294 mV (limit 0.5), spread 0.336 to 0.756%. Seeds 5 to 12 at ss_cold, 16 samples on the extracted core: every sample met, spread at most 0.865% and first-pass change at most 0.266 mV (doc/first-pass.md, ``make first-pass``). Logic bench: no slot line moves during the wait.
    * - W4
      - high
      - Settling, signed off at 0.025% on nominal devices, was 0.121 to 0.214% of swing with mismatch, worst on steps onto 1 nA rows, because the keep-alive unit and the column source differed by about 2.6% sigma. source_match compared two nominal stacks.
      - The keep-alive unit, the column source's main device and every VBK copy are one finger of W 4, L 7, and the VBK diode is four such units at 8 uA, so the charge that the selected unit drains into VBK moves it less (doc/notes, settling with mismatch, and keep-alive charge on VBK). source_match is a per-sample figure. MF's comment gives its moderate inversion (gm/Id 16.2 /V at tt).
-     - settling bench with 4 mismatch samples at every corner: SETTLE_FIGURES (row settling_mismatch, limit 0.2, design target 0.1). source_match, 4 samples at every corner: 0.14 to 0.80% (limit 2).
+     - settling bench with 4 mismatch samples at every corner: 0.053 to 0.083% (row settling_mismatch, limit 0.2, design target 0.1 met). source_match, 4 samples at every corner: 0.14 to 0.80% (limit 2).
    * - W5
      - medium
      - Conformity at ss, 1.7 V, 70 C was 2.25% of swing, the worst legal corner found.
      - A row of the column's configuration.
-     - conformity bench at ss, 1.7 V, 70 C: 2.07% (row conformity_ss_1v7_70, limit 3).
+     - conformity bench at ss, 1.7 V, 70 C: 2.09% (row conformity_ss_1v7_70, limit 3).
    * - W6
      - medium
      - The coupling rows took only a pixel's own row lines, and CALG coupled 80 aF to PD with no row.

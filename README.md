@@ -19,18 +19,18 @@ Each pixel stores on an inversion-mode capacitor the gate voltage at which its s
 
 The datasheet, doc/datasheet.md, is the user guide of the column. It gives the ports and timing, every row of the specification and of the project at every corner with its limit, margin and source, the model, the sequencer's scan rates and flow, the curves and the noise estimate.
 
-The table gives the worst corner of each row of the specification from `bash .ci/run` on a clean clone on 2026-12-23, which ended in SIGNOFF PASS for the column (`signoff run signoff/ditcal.toml`) and for the drawn core (`signoff run signoff/core.toml`), with signoff/pending empty. The datasheet's results table gives every corner, the margin and the source of each row, and the project's own rows as well.
+The table gives the worst corner of each row of the specification from `bash .ci/run` on a clean clone on 2026-12-23. Every row of the specification passed there, and so did the drawn core (SIGNOFF PASS); the column's verdict was not PASS only because the clamp_leak bench gave no value, which was mended afterwards, as the run time section says. The datasheet's results table gives every corner, the margin and the source of each row, and the project's own rows as well.
 
 | Row | Limit | Worst | At | From |
 |---|---|---|---|---|
-| Log conformity (% of swing) | 3 | 1.60 | ff_hot | extracted core |
+| Log conformity (% of swing) | 3 | 1.66 | ff_hot | extracted core |
 | Spread, worst of four samples (% of swing) | 1.5 (stretch 1) | 0.76 | ss_cold | extracted core, mismatch |
-| Settling, 1.5 us against 5 us (% of swing) | 0.2 | 0.027 | ff_hot | extracted core |
+| Settling, 1.5 us against 5 us (% of swing) | 0.2 | 0.037 nominal, 0.083 with mismatch | ss_cold | extracted core |
 | Buffer phase margin into 2 pF (deg) | 55 | 64.4 | ff_hot | schematic |
 | Stored-gate droop over 1 ms at 70 C (mV) | 3 | 0.24 | every corner | schematic pixel; 0.23 on the extracted core |
-| Supply current (uA) | 200 at tt | 102.5 | tt | extracted core |
-| Model against the extracted column (mV) | 5 | 3.66 | ff_hot | model |
-| Function, worst decode error (decade) | 0.13 | 0.080 | ff_hot | extracted core with the RTL |
+| Supply current (uA) | 200 at tt | 111.7 | tt | extracted core |
+| Model against the extracted column (mV) | 5 | 3.48 | ff_hot | model |
+| Function, worst decode error (decade) | 0.13 | 0.067 | ff_hot | extracted core with the RTL |
 | Swing (mV) | 200 at tt | 273.9 | tt | extracted core |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | RTL in Icarus |
 | Sequencer setup and hold slack, slow and fast, 5% derate (ns) | 0 | 28.863, 0.245 | slow, fast | routed sequencer |
@@ -46,14 +46,15 @@ Each long bench prints its own CPU time as `cpu_s`. The figures are from the las
 
 | Bench | CPU time per corner or sample (s) | Time-out (minutes) |
 |---|---|---|
-| function | 214 to 237 (up to 294 s of wall time in an earlier run) | 16 |
-| spread | 100 to 136 a sample | 10 |
+| function | 223 to 254 (up to 294 s of wall time in an earlier run) | 16 |
+| spread (two calibration passes) | 208 to 231 a sample | 15 |
 | model | 96 to 111, in three decks run side by side | 12 |
-| conformity, settling | 49 to 64 | 5 |
-| flow | 372 s of wall time (up to 393 s), no corners | 25 |
+| conformity, settling | 47 to 90 | 5 |
+| overload (two columns) | 171 to 181 | 15 |
+| flow | 402 s of wall time (up to 590 s on a loaded machine), no corners | 30 |
 | logic | 38 s of wall time alone (`make logic`), no corners | |
 
-The column's spec check took 617 s and its planted faults 107 s, and the core's configuration 24 s. The whole of CI (`bash .ci/run` on a clean clone with an empty HOME) took 13 minutes 16 s.
+The column's spec check took 617 s and its planted faults 107 s, and the core's configuration 24 s. The whole of CI (`bash .ci/run` on a clean clone with an empty HOME) took 19 minutes 1 s on 2026-12-23 with the overload, clamp, first-pass and settling-with-mismatch rows; the column's spec check took 906 s. In that run the clamp_leak row gave no value, because its read fell on the last time point; the bench was mended and rerun alone (0.387 and 0.388 mV at ss and ff, 70 C), but the whole of CI was not run again.
 
 ## Using it
 

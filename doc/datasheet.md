@@ -104,37 +104,45 @@ The table gives every row of the specification and of the project's own configur
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Margin | From |
 |---|---|---|---|---|---|---|---|
-| conformity | 0.86 | 0.98 | 1.6 | at most 3 | % of swing | 1.4 (47%) | extracted core |
-| spread | 0.7 | 0.76 | 0.7 | at most 1.5 | % of swing | 0.74 (50%) | extracted core, mismatch |
-| spread_stretch (stretch) | 0.7 | 0.76 | 0.7 | at most 1 | % of swing | 0.24 (24%) | extracted core, mismatch |
-| settling | 0.025 | 0.021 | 0.027 | at most 0.2 | % of swing | 0.17 (87%) | extracted core |
+| conformity | 0.79 | 0.76 | 1.66 | at most 3 | % of swing | 1.34 (45%) | extracted core |
+| spread | 0.69 | 0.76 | 0.64 | at most 1.5 | % of swing | 0.74 (50%) | extracted core, mismatch |
+| spread_stretch (stretch) | 0.69 | 0.76 | 0.64 | at most 1 | % of swing | 0.24 (24%) | extracted core, mismatch |
+| settling | 0.036 | 0.037 | 0.028 | at most 0.2 | % of swing | 0.16 (82%) | extracted core |
 | buffer_pm | 71.8 | 78.7 | 64.4 | at least 55 | deg | 9.44 (17%) | schematic |
 | droop | 0.24 | 0.24 | 0.24 | at most 3 | mV | 2.76 (92%) | schematic pixel |
-| supply | 102.5 |  |  | at most 200 | uA | 97.5 (49%) | extracted core, RTL in d_cosim |
-| model | 2.21 | 1.77 | 3.66 | at most 5 | mV | 1.34 (27%) | model against extracted column |
-| function | 0.054 | 0.041 | 0.08 | at most 0.13 | decade | 0.05 (39%) | extracted core, RTL in d_cosim |
-| swing | 273.9 |  |  | at least 200 | mV | 73.9 (37%) | extracted core |
+| supply | 111.7 |  |  | at most 200 | uA | 88.3 (44%) | extracted core, RTL in d_cosim |
+| model | 2.32 | 1.84 | 3.48 | at most 5 | mV | 1.52 (30%) | model against extracted column |
+| function | 0.049 | 0.043 | 0.067 | at most 0.13 | decade | 0.063 (49%) | extracted core, RTL in d_cosim |
+| swing | 274.1 |  |  | at least 200 | mV | 74.1 (37%) | extracted core |
 | logic_bench | 0 |  |  | at most 0 | failures | 0 | RTL in Icarus |
 | logic_reset | 0 |  |  | at most 0 | outputs | 0 | RTL in Icarus |
-| logic_setup | 28.9 |  |  | at least 0 | ns | 28.9 | routed sequencer |
+| logic_setup | 28.4 |  |  | at least 0 | ns | 28.4 | routed sequencer |
 | logic_hold | 0.24 |  |  | at least 0 | ns | 0.24 | routed sequencer |
 | logic_route | 0 |  |  | at most 0 | violations | 0 | routed sequencer |
 | buffer_range | 0.14 | 0.33 | 0.13 | at most 0.5 | mV | 0.17 (35%) | schematic |
-| vref_rout | 698.7 | 618.6 | 849.8 | at most 3000 | Ohm | 2150.2 (72%) | schematic |
-| source_match | 2.4e-06 | 5.4e-07 | 0.00019 | at most 2 | % | 2 (100%) | schematic |
-| sv_leak | 0.0016 | 0.00084 | 0.07 | at most 20 | pA | 19.9 (100%) | schematic |
-| guard_error | 1.31 | 1.43 | 1.45 | at most 2 | mV | 0.55 (28%) | schematic |
-| vref_pm | 70.8 | 72.8 | 68.9 | at least 60 | deg | 8.9 (15%) | extracted core lines |
-| vref_settle | 0.058 | 0.056 | 0.16 | at most 1 | us | 0.84 (84%) | extracted core |
-| conformity_ss_1v9 |  | 1.34 |  | at most 3 | % of swing | 1.66 (55%) | extracted core |
+| vref_rout | 697.5 | 616.6 | 849.7 | at most 3000 | Ohm | 2150.3 (72%) | schematic |
+| source_match | 0.76 | 0.8 | 0.7 | at most 2 | % | 1.2 (60%) | schematic, mismatch |
+| sv_leak | 0.0017 | 0.00085 | 0.084 | at most 20 | pA | 19.9 (100%) | schematic |
+| guard_error | 0.79 | 1.26 | 0.77 | at most 2 | mV | 0.74 (37%) | schematic |
+| settling_mismatch | 0.082 | 0.083 | 0.078 | at most 0.2 | % of swing | 0.12 (59%) | extracted core |
+| first_pass | 0.17 | 0.27 | 0.29 | at most 0.5 | mV | 0.21 (41%) | extracted core, mismatch |
+| vref_pm | 69.9 | 71.9 | 68 | at least 60 | deg | 8.02 (13%) | extracted core lines |
+| vref_settle | 0.041 | 0.038 | 0.16 | at most 1 | us | 0.84 (84%) | extracted core |
+| conformity_ss_1v9 |  | 1.3 |  | at most 3 | % of swing | 1.7 (57%) | extracted core |
+| overload_shift | 0.089 | 0.05 | 0.13 | at most 0.5 | mV | 0.37 (75%) | extracted core |
+| overload_level | 190.5 | 192.1 | 206.3 | at least 0 | mV | 190.5 | extracted core |
+| pd_floor | 281.9 | 263.7 | 282.4 | at least 0 | mV | 263.7 | extracted core |
+| pd_floor_overload | 49.6 | 39.5 | 61 | at least 0 | mV | 39.5 | extracted core |
+| clamp_leak | | | | at most 0.5 | mV | not measured | |
+| conformity_ss_1v7_70 |  | 2.09 |  | at most 3 | % of swing | 0.91 (30%) | extracted core |
 
-Column rows from `signoff run signoff/ditcal.toml` on 2026-12-23 (PASS).
+Column rows from `signoff run signoff/ditcal.toml` on 2026-12-23 (FAIL).
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Margin | From |
 |---|---|---|---|---|---|---|---|
 | droop | 0.23 | 0.23 | 0.23 | at most 3 | mV | 2.77 (92%) | extracted core |
 | sel_to_g | 0.0048 | 0.0048 | 0.0048 | at most 0.05 | fF | 0.045 (90%) | extracted core |
-| selb_to_g | 0.0037 | 0.0037 | 0.0037 | at most 0.05 | fF | 0.046 (92%) | extracted core |
+| selb_to_g | 0.0037 | 0.0037 | 0.0037 | at most 0.05 | fF | 0.046 (93%) | extracted core |
 | calg_to_g | 0.02 | 0.02 | 0.02 | at most 0.05 | fF | 0.03 (60%) | extracted core |
 | cald_to_g | 0.0042 | 0.0042 | 0.0042 | at most 0.05 | fF | 0.046 (92%) | extracted core |
 | cals_to_g | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
@@ -142,9 +150,9 @@ Column rows from `signoff run signoff/ditcal.toml` on 2026-12-23 (PASS).
 | clampb_to_g | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
 | sel_to_pd | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
 | selb_to_pd | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
-| calg_to_pd | 0.0019 | 0.0019 | 0.0019 | at most 0.05 | fF | 0.048 (96%) | extracted core |
+| calg_to_pd | 0.002 | 0.002 | 0.002 | at most 0.05 | fF | 0.048 (96%) | extracted core |
 | cald_to_pd | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
-| clampb_to_pd | 0.0087 | 0.0087 | 0.0087 | at most 0.05 | fF | 0.041 (83%) | extracted core |
+| clampb_to_pd | 0.0045 | 0.0045 | 0.0045 | at most 0.05 | fF | 0.046 (91%) | extracted core |
 | col_to_g | 0.014 | 0.014 | 0.014 | at most 0.05 | fF | 0.036 (72%) | extracted core |
 | iref_to_g | 0.0015 | 0.0015 | 0.0015 | at most 0.05 | fF | 0.048 (97%) | extracted core |
 
