@@ -133,7 +133,7 @@ The table gives every row of the specification and of the project's own configur
 | overload_level | 190.5 | 192.1 | 206.3 | at least 0 | mV | 190.5 | extracted core |
 | pd_floor | 281.9 | 263.7 | 282.4 | at least 0 | mV | 263.7 | extracted core |
 | pd_floor_overload | 49.6 | 39.5 | 61 | at least 0 | mV | 39.5 | extracted core |
-| clamp_leak | | | | at most 0.5 | mV | not measured | |
+| clamp_leak | | 0.39 | 0.39 | at most 0.5 | mV | 0.11 (22%) | schematic pixel, bench run alone after the CI run |
 | conformity_ss_1v7_70 |  | 2.09 |  | at most 3 | % of swing | 0.91 (30%) | extracted core |
 
 Column rows from `signoff run signoff/ditcal.toml` on 2026-12-23 (FAIL).
