@@ -63,12 +63,25 @@ def gate_reads(change_mv):
     return first, first + np.asarray(change_mv) / 1000
 
 
-def write_bench(folder, change_mv):
+HOLD_HEADER = ["row", "second_v", "third_v", "select_v"]
+SELECTED = np.array([1.8] * 7 + [0.0] * 9)
+
+
+def holds(shift_mv, select_v=SELECTED):
+    """Stored gates of the quiet pass and of the pass under reads."""
+    second = 0.82 + np.linspace(-0.01, 0.01, 16)
+    return np.arange(16), second, second + np.asarray(shift_mv) / 1000, select_v
+
+
+def write_bench(folder, change_mv, shift_mv=np.zeros(16), background_mv=2):
     output = BASE + np.concatenate([pattern(1), pattern(3), pattern(2)])
     path = write_table(folder / "spread.dat", ["current_a", "row", "out_v"],
                        [(level, row, value) for level, row, value in zip(LEVELS, ROWS, output)])
     first, second = gate_reads(change_mv)
     write_table(folder / "gates.dat", GATE_HEADER, list(zip(LEVELS, ROWS, first, second)), log=None)
+    write_table(folder / "background.dat", ["row", "out_v"],
+                list(zip(range(16), 0.80 + pattern(background_mv))), log=None)
+    write_table(folder / "holds.dat", HOLD_HEADER, list(zip(*holds(shift_mv))), log=None)
     return path
 
 
@@ -97,14 +110,80 @@ def test_first_pass_repeated_row_fails():
         spread.first_pass(LEVELS, rows, first, second)
 
 
+def test_background_known_sigma():
+    print("spread: 6 mV sigma after the pass under reads, over a 300 mV swing")
+    figures = spread.background(np.arange(16), 0.8 + pattern(6), 300)
+    assert figures["background_spread_pct"] == pytest.approx(2.0, rel=1e-9)
+    assert figures["background_sigma_mv"] == pytest.approx(6, rel=1e-9)
+
+
+def test_background_repeated_row_fails():
+    print("spread: a background read of row 0 twice and none of row 1")
+    rows = np.arange(16)
+    rows[1] = 0
+    with pytest.raises(MeasureError):
+        spread.background(rows, 0.8 + pattern(1), 300)
+
+
+def test_hold_shift_by_group():
+    print("spread: holds during reads 8 mV low, idle holds 6 mV high")
+    figures = spread.hold_shift(*holds([-8.0] * 7 + [6.0] * 9))
+    assert figures["gate_shift_read_mv"] == pytest.approx(8, rel=1e-6)
+    assert figures["gate_shift_read_mean_mv"] == pytest.approx(-8, rel=1e-6)
+    assert figures["gate_shift_idle_mv"] == pytest.approx(6, rel=1e-6)
+    assert figures["gate_shift_idle_mean_mv"] == pytest.approx(6, rel=1e-6)
+    assert figures["gate_shift_mv"] == pytest.approx(8, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.3, -0.5), (-0.5, 0.3)])
+def test_hold_shift_worst_in_both_orders(order):
+    print(f"spread: two idle holds moved by {order} mV")
+    shift = np.zeros(16)
+    shift[8], shift[12] = order
+    figures = spread.hold_shift(*holds(shift))
+    assert figures["gate_shift_idle_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["gate_shift_read_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["gate_shift_mv"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_hold_on_a_select_edge_fails():
+    print("spread: select lines half way up at a hold")
+    select_v = SELECTED.copy()
+    select_v[3] = 0.9
+    with pytest.raises(MeasureError):
+        spread.hold_shift(*holds(np.zeros(16), select_v))
+
+
+def test_hold_group_missing_fails():
+    print("spread: no hold while a row is selected")
+    with pytest.raises(MeasureError):
+        spread.hold_shift(*holds(np.zeros(16), np.zeros(16)))
+
+
 def test_file_round_trip(tmp_path):
     print("spread: script on written tables")
-    path = write_bench(tmp_path, np.full(48, 0.2))
+    path = write_bench(tmp_path, np.full(48, 0.2), np.array([-0.4] * 7 + [0.3] * 9), 3)
     code, figures = run_script("spread", path)
     assert code == 0
     assert figures["cpu_s"] == pytest.approx(42.75)
     assert figures["spread_pct"] == pytest.approx(1.0, rel=1e-4)
     assert figures["first_pass_mv"] == pytest.approx(0.2, rel=1e-4)
+    assert figures["background_spread_pct"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["gate_shift_read_mv"] == pytest.approx(0.4, rel=1e-4)
+    assert figures["gate_shift_idle_mv"] == pytest.approx(0.3, rel=1e-4)
+
+
+@pytest.mark.parametrize("file_name", ["background.dat", "holds.dat"])
+@pytest.mark.parametrize("case", ["missing", "spread_gates_garbled.dat"])
+def test_bad_background_file_fails(tmp_path, file_name, case):
+    print(f"spread: {file_name} {case}")
+    path = write_bench(tmp_path, np.zeros(48))
+    (tmp_path / file_name).unlink()
+    if case != "missing":
+        shutil.copy(CASES / case, tmp_path / file_name)
+    code, figures = run_script("spread", path)
+    assert code != 0
+    assert "background_spread_pct" not in figures
 
 
 @pytest.mark.parametrize("name", ["missing", "spread_gates_garbled.dat"])
