@@ -22,6 +22,7 @@ PAIRS = [
     ("CLAMPB", "pd"),
     ("COL", "g"),
     ("IREF", "g"),
+    ("COL", "IREF"),
 ]
 
 # Straps shared by every pixel, whose nets carry no row number
@@ -100,6 +101,11 @@ def node_name(node, row):
     return f"PD{row}" if node == "pd" else f"xpixel{row}_{node}"
 
 
+def row_nets(name, rows, node_of):
+    """A shared strap's one net, or the name's net in every row."""
+    return [name] if name in SHARED else [node_of(name, row) for row in range(rows)]
+
+
 def coupling(path):
     """Worst coupling of each limited pair over the pixels, in fF.
 
@@ -109,8 +115,8 @@ def coupling(path):
     capacitors, nets, rows = read_core(path)
     figures = {}
     for line, node in PAIRS:
-        aggressors = [line] if line in SHARED else [f"{line}{row}" for row in range(rows)]
-        victims = [node_name(node, row) for row in range(rows)]
+        aggressors = row_nets(line, rows, lambda name, row: f"{name}{row}")
+        victims = row_nets(node, rows, node_name)
         for net in aggressors + victims:
             if net not in nets:
                 raise MeasureError(f"{path}: no net {net} in the core")
@@ -120,7 +126,7 @@ def coupling(path):
                 value = capacitors.get(frozenset((victim, aggressor)), 0.0)
                 if value > worst:
                     worst, pair = value, (aggressor, victim)
-        name = f"{line.lower()}_{node}_ff"
+        name = f"{line.lower()}_{node.lower()}_ff"
         if pair:
             print(f"coupling: {name} from {pair[0]} to {pair[1]}", file=sys.stderr)
         figures[name] = worst * 1e15

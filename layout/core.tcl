@@ -201,7 +201,7 @@ proc frame {height} {
     rect m1 0 0 $rail_width $height
     rect m1 [expr {$tile_width - $rail_width}] 0 $tile_width $height
     tap p 0.2 0.3 0.8 [expr {$height - 0.3}]
-    foreach name {COL IREF VREF VBK VBC VCL} {
+    foreach name {COL SHIELD IREF VREF VBK VBC VCL} {
         vwire m3 $strap($name) 0 $height 0.4
     }
     rect m4 [expr {$tile_width - $vdd_strap_width}] 0 $tile_width $height
@@ -357,6 +357,11 @@ set strap(VBK) $dev(MK,gx)
 set strap(VBC) $dev(MKC,gx)
 set strap(VCL) [expr {($strap(VREF) + $strap(VBK)) / 2.0}]
 
+# VSS shield strap midway between COL and IREF. COL moves by several hundred
+# mV at every select and idle cycle, and IREF is joined to G through the whole
+# slot, so the two met3 straps must not see each other.
+set strap(SHIELD) [expr {($strap(COL) + $strap(IREF)) / 2.0}]
+
 # Stop if the devices no longer fit the outline, and say by how much
 set rail_x [expr {$tile_width - $rail_width / 2.0}]
 set fits {}
@@ -368,7 +373,7 @@ lappend fits "collector step to the switch row" [expr {$y_switch - 0.34 - $colle
 lappend fits "substrate tap to the SF riser" [expr {$sf_x - 0.115 - 0.14 - $pocket_tap_x - 0.41}]
 lappend fits "keep-alive cascode output to the SF riser" [expr {$sf_x - 0.37 - $dev(MKC,out_x)}]
 lappend fits "keep-alive pair to the VDD rail tap" [expr {$rail_x - 0.3 - 0.27 - $dev(MKC,x1)}]
-set names [lsort -real [list $strap(COL) $strap(IREF) $strap(VREF) $strap(VCL) $strap(VBK) $strap(VBC)]]
+set names [lsort -real [list $strap(COL) $strap(SHIELD) $strap(IREF) $strap(VREF) $strap(VCL) $strap(VBK) $strap(VBC)]]
 for {set i 1} {$i < [llength $names]} {incr i} {
     lappend fits "met3 strap spacing" [expr {[lindex $names $i] - [lindex $names [expr {$i - 1}]] - 0.7}]
 }
@@ -468,6 +473,11 @@ via1 0.5 $vss_y
 set shield_top [expr {$y_switch - 0.3}]
 set shield_right [expr {$strap(VREF) - 0.55}]
 rect m2 0.34 [expr {$vss_y - 0.13}] $shield_right $shield_top
+
+# Tie the COL shield strap to the plate
+foreach y [list [expr {$vss_y + 0.5}] [expr {$shield_top - 0.5}]] {
+    via2 $strap(SHIELD) $y
+}
 
 # SF: follower source bar to the well tap and up the riser
 hwire li [expr {$dev(MF,x1) - 0.06}] $sf_x $dev(MF,sbar) 0.17

@@ -25,6 +25,7 @@ def test_known_pairs():
     assert figures["clampb_pd_ff"] == pytest.approx(0.011)
     assert figures["col_g_ff"] == pytest.approx(0.03)
     assert figures["iref_g_ff"] == pytest.approx(0.05)
+    assert figures["col_iref_ff"] == pytest.approx(0.06)
 
 
 def test_script_prints_figures():
@@ -33,7 +34,8 @@ def test_script_prints_figures():
     assert code == 0
     assert figures["selb_g_ff"] == pytest.approx(0.08)
     assert figures["iref_g_ff"] == pytest.approx(0.05)
-    assert len(figures) == 14
+    assert figures["col_iref_ff"] == pytest.approx(0.06)
+    assert len(figures) == 15
 
 
 def test_other_row_is_worst():
@@ -43,6 +45,7 @@ def test_other_row_is_worst():
     assert figures["cald_g_ff"] == pytest.approx(0.0037)
     assert figures["clampb_pd_ff"] == pytest.approx(0.006)
     assert figures["selb_g_ff"] == 0.0
+    assert figures["col_iref_ff"] == 0.0
 
 
 @pytest.mark.parametrize("larger", ["4e-18", "1.8e-18"])

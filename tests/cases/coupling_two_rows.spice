@@ -28,6 +28,8 @@ Cw17 IREF xpixel0_g 1e-17
 Cw18 IREF PD0 1e-16
 Cw19 CALG0 xpixel0_g 20a
 Cw20 xpixel1_g CALD1 0.03f
+Cw25 IREF COL 0.04f
+Cw26 COL IREF 2e-17
 Cw21 CLAMPB0 xpixel0_g 5e-18
 Cw22 CALG1 PD1 7a
 Cw23 PD0 CALD0 2e-18
