@@ -63,12 +63,10 @@ def hold_selected():
     return held
 
 
-def cycles(name, count):
-    """A deck time: a parameter plus a number of cycles."""
-    if count == 0:
-        return f"{{{name}}}"
-    sign = "+" if count > 0 else "-"
-    return f"{{{name}{sign}{abs(count)}*tcyc}}"
+def cycles(name, count, edge=False):
+    """A deck time: a parameter plus a number of cycles, and an edge if asked."""
+    offset = "" if count == 0 else f"{'+' if count > 0 else '-'}{abs(count)}*tcyc"
+    return f"{{{name}{offset}{'+tedge' if edge else ''}}}"
 
 
 def scan_read(row, name):
@@ -81,8 +79,8 @@ def scan_read(row, name):
 
 def host_read(start):
     end = start + READ
-    return [(cycles("tthird", start), "0"), (cycles("tthird", start)[:-1] + "+tedge}", "{vdd}"),
-            (cycles("tthird", end), "{vdd}"), (cycles("tthird", end)[:-1] + "+tedge}", "0")]
+    return [(cycles("tthird", start), "0"), (cycles("tthird", start, edge=True), "{vdd}"),
+            (cycles("tthird", end), "{vdd}"), (cycles("tthird", end, edge=True), "0")]
 
 
 def inverted(points):
@@ -122,7 +120,7 @@ def render():
         text.append("")
         text.append(f"vsel{row} seld{row} 0 " + pwl([("0", "0")] + points))
         text.append(f"rsel{row} seld{row} SEL{row} {{rdrv}}")
-        selb = [("0", "0"), ("{tramp}", "{vdd}")] + [point for point in inverted(points)]
+        selb = [("0", "0"), ("{tramp}", "{vdd}")] + inverted(points)
         text.append(f"vselb{row} selbd{row} 0 " + pwl(selb))
         text.append(f"rselb{row} selbd{row} SELB{row} {{rdrv}}")
     return "\n".join(text) + "\n"
