@@ -10,11 +10,11 @@ Sigma is taken over the pixels of each frame about the frame's mean, then averag
 
 | Light | Shared bias: frame sigma (mV) | Worst frame (mV) | Own bias: frame sigma (mV) | Worst frame (mV) | Pixels (mV) | Columns, shared bias (mV) | Columns, own bias (mV) | Droop (mV) | Dip tail (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 10 pA | 3.10 | 3.11 | 11.00 | 11.00 | 1.64 | 2.57 | 10.82 | 0.002 | 0.381 |
-| 1 nA | 3.08 | 3.08 | 10.98 | 10.98 | 1.63 | 2.57 | 10.82 | 0.002 | 0.000 |
-| 100 nA | 3.04 | 3.04 | 10.95 | 10.95 | 1.54 | 2.57 | 10.82 | 0.002 | 0.000 |
+| 10 pA | 2.75 | 2.75 | 6.98 | 6.98 | 1.39 | 2.40 | 6.93 | 0.002 | 0.097 |
+| 1 nA | 2.76 | 2.76 | 6.99 | 6.99 | 1.42 | 2.40 | 6.93 | 0.002 | 0.000 |
+| 100 nA | 2.74 | 2.74 | 6.98 | 6.98 | 1.37 | 2.40 | 6.93 | 0.002 | 0.000 |
 
-As a share of the swing of the frame's mean read from 10 pA to 100 nA, 272.9 mV, the frame sigma with a shared bias block is 1.14%, 1.13%, 1.11% and with a bias block for each column 4.03%, 4.02%, 4.01% at 10 pA, 1 nA and 100 nA.
+As a share of the swing of the frame's mean read from 10 pA to 100 nA, 273.4 mV, the frame sigma with a shared bias block is 1.01%, 1.01%, 1.00% and with a bias block for each column 2.55%, 2.56%, 2.55% at 10 pA, 1 nA and 100 nA.
 
 ## Sources of the offsets
 
@@ -24,8 +24,8 @@ The pool's pixel sigma is compared once with a spread sample of the extracted co
 
 | Light | Pool of 128 pixels (mV) | Spread sample, 16 pixels (mV) | Buffer (mV) | Bias block (mV) | Column source (mV) | Means of the 8 columns (mV) | Root sum of squares of the parts (mV) |
 |---|---|---|---|---|---|---|---|
-| 10 pA | 1.64 | 1.41 | 2.39 | 10.30 | 1.43 | 12.81 | 10.67 |
-| 1 nA | 1.63 | 1.43 | 2.39 | 10.30 | 1.43 | 13.01 | 10.67 |
-| 100 nA | 1.54 | 1.46 | 2.39 | 10.30 | 1.43 | 12.49 | 10.67 |
+| 10 pA | 1.38 | 1.86 | 2.39 | 6.32 | 0.68 | 4.37 | 6.80 |
+| 1 nA | 1.41 | 1.89 | 2.39 | 6.32 | 0.68 | 4.42 | 6.80 |
+| 100 nA | 1.37 | 1.84 | 2.39 | 6.32 | 0.68 | 4.36 | 6.80 |
 
-Made by `make frame` (tools/frame.py) on 2026-12-23, with the extracted core, at tt. This file is generated.
+Made by `make frame` (tools/frame.py) on 2026-12-24, with the extracted core, at tt. This file is generated.
