@@ -262,7 +262,7 @@ Findings of the model
 Findings of the review of the built column
 ------------------------------------------
 
-The column with its drawn core was run by reviewers with cases that the project had not run (W1 to W9). The rows below give the fixes for W1 to W6 and W9 and the runs that cover them. Their figures come from ``bash .ci/run`` on a clean clone on 2026-12-23 (``signoff run signoff/ditcal.toml`` and ``signoff run signoff/core.toml``, both SIGNOFF PASS), with the core simulated from its Magic extraction and the buffer and bias block from their schematics. W7 and W8 concern columns in an array and the model, and are not built yet.
+The column with its drawn core was run by reviewers with cases that the project had not run (W1 to W9). The rows below give the fixes for W1 to W6 and W9 and the runs that cover them. Their figures come from ``bash .ci/run`` on a clean clone on 2026-12-23 (``signoff run signoff/ditcal.toml``, where every row but clamp_leak gave its figure, and ``signoff run signoff/core.toml``, SIGNOFF PASS), with the core simulated from its Magic extraction and the buffer and bias block from their schematics. W7 and W8 concern columns in an array and the model, and are not built yet. W10, a slot held while the host reads other rows, was found after that run, and its figures come from ``bash .ci/run`` on a clean clone on 2026-12-24 (both configurations SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -308,3 +308,8 @@ The column with its drawn core was run by reviewers with cases that the project 
      - Pixel 15 sat about 1 mV below pixel 0 on VDD, the VBC diode was one finger of W 8 against cascode units of two W 4 fingers, the datasheet gave neither the photodiode's dark current nor its capacitance, and the core picture showed only its lower end.
      - A 3 um met4 VDD strap over the met1 rail (doc/notes, VDD rail drop). The VBC diode is two fingers of W 4. The datasheet gives the dark current and capacitance. doc/img/core.png shows the whole core and doc/img/tile.png one tile.
      - ``make vdd-drop`` on the drawn core: pixel 15 0.087 mV below pixel 0 with typical and 0.115 mV with high sheet resistance (target 0.2).
+   * - W10
+     - high
+     - Holds during host reads left stored gates up to 8 mV off, as COL coupled 5.2 fF to IREF.
+     - VSS met3 strap between COL and IREF.
+     - spread_background 0.75%, background_gate 0.53 mV, col_to_iref 0.060 fF.

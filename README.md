@@ -19,21 +19,22 @@ Each pixel stores on an inversion-mode capacitor the gate voltage at which its s
 
 The datasheet, doc/datasheet.md, is the user guide of the column. It gives the ports and timing, every row of the specification and of the project at every corner with its limit, margin and source, the model, the sequencer's scan rates and flow, the curves and the noise estimate.
 
-The table gives the worst corner of each row of the specification from `bash .ci/run` on a clean clone on 2026-12-23. Every row of the specification passed there, and so did the drawn core (SIGNOFF PASS); the column's verdict was not PASS only because the clamp_leak bench gave no value, which was mended afterwards, as the run time section says. The datasheet's results table gives every corner, the margin and the source of each row, and the project's own rows as well.
+The table gives the worst corner of each row of the specification from `bash .ci/run` on a clean clone on 2026-12-24, where both configurations ended in SIGNOFF PASS. The datasheet's results table gives every corner, the margin and the source of each row, and the project's own rows as well.
 
 | Row | Limit | Worst | At | From |
 |---|---|---|---|---|
 | Log conformity (% of swing) | 3 | 1.66 | ff_hot | extracted core |
 | Spread, worst of four samples (% of swing) | 1.5 (stretch 1) | 0.76 | ss_cold | extracted core, mismatch |
+| Spread at 100 nA after a calibration pass under host reads every 34 cycles, worst of four samples (% of swing) | 1.5 | 0.75 | ss_cold | extracted core, mismatch |
 | Settling, 1.5 us against 5 us (% of swing) | 0.2 | 0.037 nominal, 0.083 with mismatch | ss_cold | extracted core |
 | Buffer phase margin into 2 pF (deg) | 55 | 64.4 | ff_hot | schematic |
 | Stored-gate droop over 1 ms at 70 C (mV) | 3 | 0.24 | every corner | schematic pixel; 0.23 on the extracted core |
 | Supply current (uA) | 200 at tt | 111.7 | tt | extracted core |
 | Model against the extracted column (mV) | 5 | 3.48 | ff_hot | model |
-| Function, worst decode error (decade) | 0.13 | 0.067 | ff_hot | extracted core with the RTL |
-| Swing (mV) | 200 at tt | 273.9 | tt | extracted core |
+| Function, worst decode error (decade) | 0.13 | 0.066 | ff_hot | extracted core with the RTL |
+| Swing (mV) | 200 at tt | 274.1 | tt | extracted core |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | RTL in Icarus |
-| Sequencer setup and hold slack, slow and fast, 5% derate (ns) | 0 | 28.863, 0.245 | slow, fast | routed sequencer |
+| Sequencer setup and hold slack, slow and fast, 5% derate (ns) | 0 | 28.413, 0.238 | slow, fast | routed sequencer |
 | Sequencer routing violations | 0 | 0 | | routed sequencer |
 
 The model row has the least margin. Its error is mostly the offset by which the extracted core's log node sits above the schematic pixel's, on which the model's log law is fitted (doc/notes, column model against the column).
@@ -42,19 +43,19 @@ The findings of the design reviews, and the runs that close them, are in doc/des
 
 ## Run time
 
-Each long bench prints its own CPU time as `cpu_s`. The figures are from the last CI run of 2026-12-23 on this machine's 8 cores, where the benches of all corners and the flow ran at once. The time-outs are three times the slowest wall time seen in the CI runs of that day or more.
+Each long bench prints its own CPU time as `cpu_s`. The figures are from the CI run of 2026-12-24 on this machine's 8 cores, where the benches of all corners and the flow ran at once. The time-outs are three times the slowest wall time seen in the CI runs of that day or more.
 
 | Bench | CPU time per corner or sample (s) | Time-out (minutes) |
 |---|---|---|
-| function | 223 to 254 (up to 294 s of wall time in an earlier run) | 16 |
-| spread (two calibration passes) | 208 to 231 a sample | 15 |
-| model | 96 to 111, in three decks run side by side | 12 |
-| conformity, settling | 47 to 90 | 5 |
-| overload (two columns) | 171 to 181 | 15 |
-| flow | 402 s of wall time (up to 590 s on a loaded machine), no corners | 30 |
-| logic | 38 s of wall time alone (`make logic`), no corners | |
+| function | 276 to 339 | 20 |
+| spread (three calibration passes, the third under host reads at 100 nA) | 603 to 652 a sample | 40 |
+| model | 109 to 128, in three decks run side by side | 12 |
+| conformity, settling | 54 to 95 | 5 |
+| overload (two columns) | 280 to 339 | 20 |
+| flow | 536 s of wall time, no corners | 30 |
+| logic | 45 s of wall time, no corners | |
 
-The column's spec check took 617 s and its planted faults 107 s, and the core's configuration 24 s. The whole of CI (`bash .ci/run` on a clean clone with an empty HOME) took 19 minutes 1 s on 2026-12-23 with the overload, clamp, first-pass and settling-with-mismatch rows; the column's spec check took 906 s. In that run the clamp_leak row gave no value, because its read fell on the last time point; the bench was mended and rerun alone (0.387 and 0.388 mV at ss and ff, 70 C), but the whole of CI was not run again.
+The column's spec check took 1527 s and its planted faults 143 s, and the core's configuration about 30 s. The whole of CI (`bash .ci/run` on a clean clone with an empty HOME) took 30 minutes 14 s. The spread bench's third pass, 251 host reads at about 1.4 s of CPU each, adds some 340 s to every one of its twelve samples, and is most of the difference from the 19 minutes of the CI run of 2026-12-23, which had no third pass.
 
 ## Using it
 
@@ -71,10 +72,10 @@ You need the tools of the `chip` machine: ngspice 45, xschem, Magic, Icarus Veri
 | `make logic` | runs the sequencer's bench around the column model and its reset test in Icarus (about 35 s) |
 | `make schedule` | runs the sequencer with the model at slot spacings from 768 to 4096, outside CI, and writes doc/schedule.md |
 | `make flow` | takes the sequencer through the kit's OpenROAD flow and prints its setup slack, hold slack and route violations (about 3.5 minutes) |
-| `make first-pass` | runs the spread bench at ss_cold for seeds 5 to 12, outside CI, and writes every sample's spread and first-pass gate change into doc/first-pass.md (about 30 minutes on the extracted core). `FIRST_PASS_CONFIG=` names another configuration |
+| `make first-pass` | runs the spread bench at ss_cold for seeds 5 to 12, outside CI, and writes every sample's spread and first-pass gate change into doc/first-pass.md (about 30 minutes on the extracted core before the spread bench had its third pass, which makes each sample about three times longer; it has not been run since). `FIRST_PASS_CONFIG=` names another configuration |
 | `make overload-record` | runs the overload bench with one row at 100 uA, every row at 1 uA and every row at 100 nA at the three corners, outside CI, and writes doc/overload.md (about 10 minutes) |
 | `signoff sim signoff/ditcal.toml startup --corner ss_cold` | prints the first slot's stored gate against its start time with the largest IREF and VREF loads, which sizes the sequencer's start-up wait |
-| `make frame` | runs a frame of 64 columns through the model for its fixed-pattern noise, outside CI, and writes doc/frame.md (about 6 minutes) |
+| `make frame` | runs a frame of 64 columns through the model for its fixed-pattern noise, outside CI, and writes doc/frame.md (14 minutes on 8 cores on 2026-12-24) |
 | `make datasheet` | rewrites the datasheet's results table from the sign-off runs in build/signoff |
 | `signoff sim signoff/ditcal.toml model --corner tt` | fits the model at one corner and prints its error against the extracted column in each decade |
 | `make review` | runs the design review's block benches (buffer_dc, bias_dc, source_match, pixel_cal, guard) at every corner through `signoff sim`, which judges them by their rows |
@@ -82,7 +83,7 @@ You need the tools of the `chip` machine: ngspice 45, xschem, Magic, Icarus Veri
 | `signoff sim signoff/ditcal.toml probe --corner tt` | prints G, PD, SF, COL and OUT of the pixels at 10 pA, 215 pA, 4.6 nA and 100 nA, the select-gate drop and G's coupling to the log node |
 | `make crossings` | runs each block's shortest bench at the four crossings, outside CI, and writes doc/crossings.md (about 5 minutes) |
 | `make crossings-doc` | rewrites doc/crossings.md from the runs already in build/crossings |
-| `make plots` | runs the conformity, spread, settling and buffer_ac benches into build/plots through `signoff sim` and redraws the plots in doc/img, outside CI (about 7 minutes of wall time on 3 cores) |
+| `make plots` | runs the conformity, spread, settling and buffer_ac benches into build/plots through `signoff sim` and redraws the plots in doc/img, outside CI (about 7 minutes of wall time on 3 cores before the spread bench had its third pass; it has not been run since) |
 | `signoff sim signoff/ditcal.toml noise --corner tt,ss_cold,ff_hot` | prints the output noise estimate at 10 pA, 1 nA and 100 nA and the share of each block |
 
 CI (`.ci/run`) installs the Python packages, checks that the tools are there, prints the open list and calls `make test`.
@@ -113,8 +114,10 @@ CI (`.ci/run`) installs the Python packages, checks that the tools are there, pr
 | flow/run.sh, config.mk, constraint.sdc | the sequencer's OpenROAD flow, its settings and its constraints |
 | flow/sta.tcl, flow/report.py | the timing of the routed sequencer at both corners, and the figures read from its reports |
 | benches/ | ngspice decks and their Python measurement scripts |
+| tools/background_reads.py, benches/background_reads.inc | the spread bench's select lines with the host reads of its third pass, and the generator that writes them |
 | tools/crossings.py, tools/crossings.toml | the crossing runs and the configuration that adds the passive crossings as corners |
 | signoff/ditcal.toml | the column's configuration, which includes the locked limits |
+| signoff/buffer, bias, tile and array.limits.toml | locked limits of the drawn buffer, bias block, tile and array, which are not drawn yet (signoff/pending) |
 | signoff/core.toml | the drawn core's configuration (DRC, LVS, extraction, droop, coupling, layout fault) |
 | tools/transfer.py, tools/core_image.py | the transfer table and plot, and the pictures of the core and a tile |
 | tools/vdd_drop.py | the VDD drop along the drawn core, from its geometry and the kit's sheet resistances |

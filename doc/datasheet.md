@@ -92,7 +92,7 @@ Neighbouring rows calibrate at least 7 slots apart (7168 cycles at the default s
 
 In reset every row holds CALS and CALSB high, which ties each log node to VREF while the supply ramps, and CLAMPB low. Outside reset CALS and CALSB are never high together. Each row keeps CLAMPB low until its first slot has rejoined, one cycle after CALSB rises, so a log node whose stored gate is not yet set is clamped. Later CLAMPB is low only in the row's own slot.
 
-After reset is released the sequencer waits STARTUP_CYCLES before the first slot, because the bias block charges the IREF line from its 1 nA source alone, and a slot that finds the line low stores a low gate. The first slot starts 4003 cycles after the release (two synchronizer edges, the wait and the slot's own edge), 415.3 us after power-up in the benches, whose reset is released at 15 us. The wait holds for at most 200 fF on each of IREF and VREF outside the core. One column draws about 95 fF on IREF (85 fF in the extracted core and 9 fF of wiring to the bias block), so the limit is about twice one column's line. With 200 fF the first slot's stored gate is within 0.05 mV of that of a late slot from 300 us after power-up at ss_cold, 350 us at tt and 150 us at ff_hot, and 181 mV low at ss_cold with a slot 20 us after power-up (`signoff sim` of the bench startup on the core's schematic, with every row at 100 nA and row 15 at 1 uA loading VREF in reset, 2026-12-23).
+After reset is released the sequencer waits STARTUP_CYCLES before the first slot, because the bias block charges the IREF line from its 1 nA source alone, and a slot that finds the line low stores a low gate. The first slot starts 4003 cycles after the release (two synchronizer edges, the wait and the slot's own edge), 415.3 us after power-up in the benches, whose reset is released at 15 us. The wait holds for at most 200 fF on each of IREF and VREF outside the core. One column draws about 95 fF on IREF (86 fF in the extracted core and 9 fF of wiring to the bias block), so the limit is about twice one column's line. With 200 fF the first slot's stored gate is within 0.05 mV of that of a late slot from 300 us after power-up at ss_cold, 350 us at tt and 150 us at ff_hot, and 181 mV low at ss_cold with a slot 20 us after power-up (`signoff sim` of the bench startup on the core's schematic, with every row at 100 nA and row 15 at 1 uA loading VREF in reset, 2026-12-23).
 
 After reset one calibration pass runs whatever cal_en is, and no read is taken until SETTLE_CYCLES after the pass, so that a dark log node released from VREF has reached its level. If the clock stops, the row lines hold their state, and a row stopped inside its slot keeps its log node floating. The first pass ends 16 slots after the first slot, and reads open 20000 cycles later, about 4.0 ms after reset is released.
 
@@ -107,36 +107,38 @@ The table gives every row of the specification and of the project's own configur
 | conformity | 0.79 | 0.76 | 1.66 | at most 3 | % of swing | 1.34 (45%) | extracted core |
 | spread | 0.69 | 0.76 | 0.64 | at most 1.5 | % of swing | 0.74 (50%) | extracted core, mismatch |
 | spread_stretch (stretch) | 0.69 | 0.76 | 0.64 | at most 1 | % of swing | 0.24 (24%) | extracted core, mismatch |
-| settling | 0.036 | 0.037 | 0.028 | at most 0.2 | % of swing | 0.16 (82%) | extracted core |
+| settling | 0.036 | 0.037 | 0.029 | at most 0.2 | % of swing | 0.16 (82%) | extracted core |
 | buffer_pm | 71.8 | 78.7 | 64.4 | at least 55 | deg | 9.44 (17%) | schematic |
 | droop | 0.24 | 0.24 | 0.24 | at most 3 | mV | 2.76 (92%) | schematic pixel |
 | supply | 111.7 |  |  | at most 200 | uA | 88.3 (44%) | extracted core, RTL in d_cosim |
 | model | 2.32 | 1.84 | 3.48 | at most 5 | mV | 1.52 (30%) | model against extracted column |
-| function | 0.049 | 0.043 | 0.067 | at most 0.13 | decade | 0.063 (49%) | extracted core, RTL in d_cosim |
+| function | 0.049 | 0.043 | 0.066 | at most 0.13 | decade | 0.064 (49%) | extracted core, RTL in d_cosim |
 | swing | 274.1 |  |  | at least 200 | mV | 74.1 (37%) | extracted core |
 | logic_bench | 0 |  |  | at most 0 | failures | 0 | RTL in Icarus |
 | logic_reset | 0 |  |  | at most 0 | outputs | 0 | RTL in Icarus |
 | logic_setup | 28.4 |  |  | at least 0 | ns | 28.4 | routed sequencer |
 | logic_hold | 0.24 |  |  | at least 0 | ns | 0.24 | routed sequencer |
 | logic_route | 0 |  |  | at most 0 | violations | 0 | routed sequencer |
+| overload_shift | 0.088 | 0.05 | 0.13 | at most 0.5 | mV | 0.37 (75%) | extracted core |
+| overload_level | 190.5 | 192.1 | 206.3 | at least 0 | mV | 190.5 | extracted core |
+| pd_floor | 281.9 | 263.7 | 282.4 | at least 0 | mV | 263.7 | extracted core |
+| pd_floor_overload | 49.6 | 39.5 | 61 | at least 0 | mV | 39.5 | extracted core |
 | buffer_range | 0.14 | 0.33 | 0.13 | at most 0.5 | mV | 0.17 (35%) | schematic |
 | vref_rout | 697.5 | 616.6 | 849.7 | at most 3000 | Ohm | 2150.3 (72%) | schematic |
 | source_match | 0.76 | 0.8 | 0.7 | at most 2 | % | 1.2 (60%) | schematic, mismatch |
 | sv_leak | 0.0017 | 0.00085 | 0.084 | at most 20 | pA | 19.9 (100%) | schematic |
 | guard_error | 0.79 | 1.26 | 0.77 | at most 2 | mV | 0.74 (37%) | schematic |
 | settling_mismatch | 0.082 | 0.083 | 0.078 | at most 0.2 | % of swing | 0.12 (59%) | extracted core |
-| first_pass | 0.17 | 0.27 | 0.29 | at most 0.5 | mV | 0.21 (41%) | extracted core, mismatch |
+| first_pass | 0.16 | 0.26 | 0.29 | at most 0.5 | mV | 0.21 (43%) | extracted core, mismatch |
+| spread_background | 0.67 | 0.75 | 0.61 | at most 1.5 | % of swing | 0.75 (50%) | extracted core, mismatch |
+| background_gate | 0.28 | 0.53 | 0.2 | at most 1 | mV | 0.47 (47%) | extracted core, mismatch |
 | vref_pm | 69.9 | 71.9 | 68 | at least 60 | deg | 8.02 (13%) | extracted core lines |
-| vref_settle | 0.041 | 0.038 | 0.16 | at most 1 | us | 0.84 (84%) | extracted core |
+| vref_settle | 0.042 | 0.036 | 0.16 | at most 1 | us | 0.84 (84%) | extracted core |
 | conformity_ss_1v9 |  | 1.3 |  | at most 3 | % of swing | 1.7 (57%) | extracted core |
-| overload_shift | 0.089 | 0.05 | 0.13 | at most 0.5 | mV | 0.37 (75%) | extracted core |
-| overload_level | 190.5 | 192.1 | 206.3 | at least 0 | mV | 190.5 | extracted core |
-| pd_floor | 281.9 | 263.7 | 282.4 | at least 0 | mV | 263.7 | extracted core |
-| pd_floor_overload | 49.6 | 39.5 | 61 | at least 0 | mV | 39.5 | extracted core |
-| clamp_leak | | 0.39 | 0.39 | at most 0.5 | mV | 0.11 (22%) | schematic pixel, bench run alone after the CI run |
+| clamp_leak |  | 0.39 | 0.39 | at most 0.5 | mV | 0.11 (22%) | schematic pixel |
 | conformity_ss_1v7_70 |  | 2.09 |  | at most 3 | % of swing | 0.91 (30%) | extracted core |
 
-Column rows from `signoff run signoff/ditcal.toml` on 2026-12-23 (FAIL).
+Column rows from `signoff run signoff/ditcal.toml` on 2026-12-24 (PASS).
 
 | Row | tt | ss_cold | ff_hot | Limit | Unit | Margin | From |
 |---|---|---|---|---|---|---|---|
@@ -153,10 +155,11 @@ Column rows from `signoff run signoff/ditcal.toml` on 2026-12-23 (FAIL).
 | calg_to_pd | 0.002 | 0.002 | 0.002 | at most 0.05 | fF | 0.048 (96%) | extracted core |
 | cald_to_pd | 0 | 0 | 0 | at most 0.05 | fF | 0.05 (100%) | extracted core |
 | clampb_to_pd | 0.0045 | 0.0045 | 0.0045 | at most 0.05 | fF | 0.046 (91%) | extracted core |
-| col_to_g | 0.014 | 0.014 | 0.014 | at most 0.05 | fF | 0.036 (72%) | extracted core |
+| col_to_g | 0.013 | 0.013 | 0.013 | at most 0.05 | fF | 0.037 (74%) | extracted core |
 | iref_to_g | 0.0015 | 0.0015 | 0.0015 | at most 0.05 | fF | 0.048 (97%) | extracted core |
+| col_to_iref | 0.06 | 0.06 | 0.06 | at most 0.1 | fF | 0.04 (40%) | extracted core |
 
-Core rows from `signoff run signoff/core.toml` on 2026-12-23 (PASS).
+Core rows from `signoff run signoff/core.toml` on 2026-12-24 (PASS).
 
 <!-- end of results table -->
 
@@ -169,6 +172,8 @@ The rows mean the following.
 | swing | change of OUT from 10 pA to 100 nA at tt |
 | spread, spread_stretch | sigma of the sixteen pixels' outputs after calibration, worst of 10 pA, 1 nA and 100 nA |
 | first_pass | largest change of a stored gate from the first calibration pass after reset to the second, in the spread bench |
+| spread_background | sigma of the sixteen pixels' outputs at 100 nA after a calibration pass under host reads every 34 cycles |
+| background_gate | largest change of a stored gate from its quiet slot to its slot under host reads every 34 cycles |
 | settling | OUT at 1.5 us against its value at 5 us, for row-to-row steps between 10 pA and 100 nA and onto 1 nA |
 | buffer_pm | phase margin of the buffer in unity gain into 2 pF |
 | droop | movement of the stored gate over 1 ms at 70 C |
@@ -184,6 +189,7 @@ The rows mean the following.
 | guard_error | log node at the end of the guard against its settled level, 10 pA and 30 pA |
 | droop (core) | droop of the extracted core alone |
 | *_to_g, *_to_pd | coupling capacitance from a line to the stored gate G or the log node PD, worst pixel, in the extraction |
+| col_to_iref | coupling capacitance from COL to IREF, in the extraction |
 
 ## Column model
 
@@ -197,26 +203,26 @@ model/column_model.sv is a real-number SystemVerilog model of the column for sys
 | light_of(volts) | light that gives a sample, the inverse of settled_out |
 | set_pixel_offset(row, at_10pa, at_1na, at_100na), column_offset | offsets for frame statistics |
 
-The model bench (benches/model.py, bench model) fits the parameters at each corner from block simulations that it runs itself, and compares the model with the whole extracted column on the same light and schedule. The log law, the dip after a slot, the select kick, the droop and the log node's capacitance come from sixteen schematic pixels with the schematic column source, the bias block and estimated wire loads. The follower and buffer come from the extracted core with the buffer, with each log node held by a source. Because the pixel block is the schematic, the model row also bounds what the layout adds to the log node, which is most of its error. The model error in each decade of light, from the model bench of the same CI run, is given below. The row model takes the largest.
+The model bench (benches/model.py, bench model) fits the parameters at each corner from block simulations that it runs itself, and compares the model with the whole extracted column on the same light and schedule. The log law, the dip after a slot, the select kick, the droop and the log node's capacitance come from sixteen schematic pixels with the schematic column source, the bias block and estimated wire loads. The follower and buffer come from the extracted core with the buffer, with each log node held by a source. Because the pixel block is the schematic, the model row also bounds what the layout adds to the log node, which is most of its error. The model error in each decade of light, from the model bench of the CI run of 2026-12-24, is given below. The row model takes the largest.
 
 | Decade of light | tt (mV) | ss_cold (mV) | ff_hot (mV) |
 |---|---|---|---|
-| 10 pA to 100 pA | 2.21 | 1.78 | 3.66 |
-| 100 pA to 1 nA | 2.19 | 1.43 | 2.43 |
-| 1 nA to 10 nA | 1.63 | 0.91 | 2.24 |
-| 10 nA to 100 nA | 1.55 | 1.22 | 1.97 |
+| 10 pA to 100 pA | 2.32 | 1.84 | 3.48 |
+| 100 pA to 1 nA | 2.28 | 1.47 | 2.54 |
+| 1 nA to 10 nA | 1.68 | 0.99 | 2.15 |
+| 10 nA to 100 nA | 1.66 | 1.37 | 2.18 |
 
 ### Frame fixed-pattern noise
 
-A frame of 64 columns through the model behind one sequencer (`make frame`, doc/frame.md) gives these figures at tt. Each pixel carries an offset from a pool of 128 calibrated pixels of the extracted column, and each column carries the offsets of its own buffer, column source and, where the columns do not share it, bias block.
+A frame of 64 columns through the model behind one sequencer (`make frame` of 2026-12-24, doc/frame.md) gives these figures at tt. Each pixel carries an offset from a pool of 128 calibrated pixels of the extracted column, and each column carries the offsets of its own buffer, column source and, where the columns do not share it, bias block.
 
 | Light | Pixels (mV) | Column offsets, shared bias block (mV) | Frame sigma, shared bias block (% of swing) | Frame sigma, a bias block for each column (% of swing) |
 |---|---|---|---|---|
-| 10 pA | 1.64 | 2.57 | 1.14 | 4.03 |
-| 1 nA | 1.63 | 2.57 | 1.13 | 4.02 |
-| 100 nA | 1.54 | 2.57 | 1.11 | 4.01 |
+| 10 pA | 1.38 | 2.40 | 1.01 | 2.55 |
+| 1 nA | 1.41 | 2.40 | 1.01 | 2.56 |
+| 100 nA | 1.37 | 2.40 | 1.00 | 2.55 |
 
-VREF varies by 10.3 mV sigma between bias blocks, and it moves every pixel of its column. If you tile the column, you should share one bias block between the columns within the line loads given under Reset and start-up, or remove column offsets after the ADC. Droop and the tail of the log node's dip after a slot add 0.002 mV and 0.38 mV at 10 pA, so a pixel reads nearly the same in every frame.
+VREF varies by 6.3 mV sigma between bias blocks, and it moves every pixel of its column. If you tile the column, you should share one bias block between the columns within the line loads given under Reset and start-up, or remove column offsets after the ADC. Droop and the tail of the log node's dip after a slot add 0.002 mV and 0.10 mV at 10 pA, so a pixel reads nearly the same in every frame.
 
 ### Calibration schedule
 
@@ -251,25 +257,25 @@ The flow repairs timing at two Liberty corners, ss_100C_1v60 (slow) and ff_n40C_
 | Outputs | 30 ns max and 0 ns min before clk, 10 fF load |
 | rst_n | at most 70 ns to its registers, with no hold check, because its release is synchronized |
 
-The script prints the three figures that the rows logic_setup, logic_hold and logic_route judge, each the worst of both corners. It fails with no figure where a tool exits non-zero, the flow stops before its final report, or a report is missing or cannot be read. The figures below are from the flow bench of the CI run of 2026-12-23 (`signoff run signoff/ditcal.toml`, routed and extracted, both corners).
+The script prints the three figures that the rows logic_setup, logic_hold and logic_route judge, each the worst of both corners. It fails with no figure where a tool exits non-zero, the flow stops before its final report, or a report is missing or cannot be read. The figures below are from the flow bench of the CI run of 2026-12-24 (`signoff run signoff/ditcal.toml`, routed and extracted, both corners).
 
 | Figure | Limit | Value | Worst at |
 |---|---|---|---|
-| setup_slack_ns | 0 or more | 28.863 | slow, cal_en to read_ready |
-| hold_slack_ns | 0 or more | 0.245 | fast |
+| setup_slack_ns | 0 or more | 28.413 | slow, cal_en to read_ready |
+| hold_slack_ns | 0 or more | 0.238 | fast |
 | route_violations | 0 | 0 | |
 
-The routed block holds 4,318 cells, 357 of them flip-flops and 607 repair buffers (mostly for hold), on a die of 67,764 um2 (about 260 by 260 um) at 52% utilisation. The run took 5 minutes 56 s of wall time beside the column's benches in CI, and about 3.5 minutes alone on three cores, so the bench `flow` in signoff/ditcal.toml has a time-out of 25 minutes. `signoff sim signoff/ditcal.toml flow` runs it alone and judges its rows. The reports are in build/flow/timing (slack tables, worst paths and the SPEF of each corner) and the flow's own logs in build/flow/logs.
+The routed block holds 3,500 cells besides its fill and tap cells, 401 of them flip-flops and 609 repair buffers (mostly for hold), with 34,417 um2 of cells at 51% utilisation. The run took 8 minutes 56 s of wall time beside the column's benches in CI, and about 3.5 minutes alone on three cores, so the bench `flow` in signoff/ditcal.toml has a time-out of 30 minutes. `signoff sim signoff/ditcal.toml flow` runs it alone and judges its rows. The reports are in build/flow/timing (slack tables, worst paths and the SPEF of each corner) and the flow's own logs in build/flow/logs.
 
 ## Verification
 
-The function bench runs the whole column with this RTL in d_cosim (Icarus), from a supply ramp with every stored gate at 0 V, with the windowed scan off. Its read program is tests/cases/reads_function.mem. A corner takes about 3 minutes of CPU time.
+The function bench runs the whole column with this RTL in d_cosim (Icarus), from a supply ramp with every stored gate at 0 V, with the windowed scan off. Its read program is tests/cases/reads_function.mem. A corner takes 276 to 339 s of CPU time beside the other benches of the CI run of 2026-12-24.
 
 The logic bench (`make logic`, or the configuration's bench logic) runs two tests in Icarus through benches/logic.py. tests/logic_tb.sv drives the sequencer with the column model (model/column_model.sv) at 16 light levels from 10 pA to 100 nA, scrambled over the rows, and counts as failures every read that decodes more than 0.13 decade from its row's light, every select of a row in its slot or guard, CALS and CALSB high together on a row outside reset, a first slot other than STARTUP_CYCLES after the release or a slot line that moves before it, CLAMPB other than high exactly where the row has rejoined since reset and is out of its slot, a scan read out of order or a free window row left unread, and a window row whose slot does not come round. tests/reset_tb.sv holds rst_n low with unknown inputs, releases it, and counts the output bits that are unknown during reset and for 200 cycles after release, at power-up and again in the middle of a scan. The script prints failures and reset_unknowns, and prints no figure where Icarus fails or a test stops before its end.
 
 The rules test (`make sequencer-test`) checks the slot and read timing cycle by cycle at SLOT_SPACING 1024 and 768, and first checks that Icarus and Yosys both refuse SLOT_SPACING 512 and 685. Its CLAMPB rules are that the line is low wherever CALSB is low, high in hold once the row has rejoined after reset and low before, and rises exactly one cycle after CALSB.
 
-The column's benches are plain ngspice decks in benches/ with a Python measurement script beside each, run by `signoff run signoff/ditcal.toml` at every corner. The spread bench calibrates every row twice before its reads, and `make first-pass` runs it at ss_cold for sixteen more mismatch samples and lists them in doc/first-pass.md. The planted faults below are patches that the sign-off applies to a copy of the project, and each must fail its row.
+The column's benches are plain ngspice decks in benches/ with a Python measurement script beside each, run by `signoff run signoff/ditcal.toml` at every corner. The spread bench calibrates every row twice before its reads. At 100 nA it then calibrates every row a third time while the host reads a free row every 34 cycles, so that some holds fall during a read and some with no row selected, and scans the column again. `make first-pass` runs it at ss_cold for sixteen more mismatch samples and lists them in doc/first-pass.md. The planted faults below are patches that the sign-off applies to a copy of the project, and each must fail its row.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -300,7 +306,7 @@ Buffer loop gain and phase in unity gain into 2 pF at the three corners.
 
 ## Layout
 
-layout/core.tcl draws the core in Magic (`make layout` writes build/core.gds). From the bottom, the core holds the column source (7 um high), a dummy tile, the sixteen pixel tiles and a second dummy tile, each 20 um wide, so the core is 20 um by 457 um. A pixel tile is 20 um by 25 um. Every tile is the same cell, and the dummy tiles repeat the pixel's wells and its edge devices (CG, ML, MK and MKC) with every terminal on a supply rail.
+layout/core.tcl draws the core in Magic (`make layout` writes build/core.gds). From the bottom, the core holds the column source (7 um high), a dummy tile, the sixteen pixel tiles and a second dummy tile, each 21.5 um wide, so the core is 21.5 um by 457 um. A pixel tile is 21.5 um by 25 um. Every tile is the same cell, and the dummy tiles repeat the pixel's wells and its edge devices (CG, ML, MK and MKC) with every terminal on a supply rail.
 
 | Part of the tile | Contents |
 |---|---|
@@ -309,9 +315,9 @@ layout/core.tcl draws the core in Magic (`make layout` writes build/core.gds). F
 | Switch row | SG, SI and SR, then the collector well holding MCP, then SP, MC and MCN with their own p-tap |
 | Row band | CALG, CALD, CALS, CALSB, CLAMPB, SELB and SEL on met2, at a pitch of 0.6 um |
 | Upper half | MSN, then MSP, MKS, SV, MK and MKC in the VDD well |
-| Vertical straps | COL, IREF, VREF, VCL, VBK and VBC on met3, VSS and VDD on 1 um met1 rails, and VDD on a 3 um met4 strap |
+| Vertical straps | COL, a VSS shield, IREF, VREF, VCL, VBK and VBC on met3, VSS and VDD on 1 um met1 rails, and VDD on a 3 um met4 strap |
 
-No row line crosses G or PD, and COL runs on met3 above the row lines. SEL and SELB are the top two lines of the band, under the select gate, with their risers either side of its COL strap. MK and MKC are drawn by the same procedure, and at the same place, as the column source's PM and PC.
+No row line crosses G or PD, and COL runs on met3 above the row lines. A VSS strap on met3 runs between the COL and IREF straps, tied to the G plate in every pixel, because IREF is joined to G through the whole slot and COL moves at every read. It leaves 0.06 fF between the two. SEL and SELB are the top two lines of the band, under the select gate, with their risers either side of its COL strap. MK and MKC are drawn by the same procedure, and at the same place, as the column source's PM and PC.
 
 An n-well collector at VDD lies between the log node's diffusions (SP's drain and MC's source, 0.29 um2) and the diffusions of G, D and IREF (SG, SI, SV and ML's drain), so that carriers generated on the log node's side are collected before they reach the stored gate. It rises beside ML from the tile's lower edge, steps under the switch row, rises between SR and SP into the upper VDD well, and carries on from that well to the tile's upper edge, so it is one well from the column source to the upper dummy. Its n+ tap meets VDD on the lower VDD line of met2. Because the wells close around SP, MC and MCN, these have a p-tap of their own.
 
